@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# Makefile  RUNT build, simulation and test targets
+# ----------------------------------------------------------------------------
+
+PDK_ROOT  ?= /opt/pdk
+PDK       ?= sky130A
+XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON    ?= python3
+CONFIG    := signoff/runt.toml
+
+LEAVES    := runt_btro_cell runt_bankb_cell runt_pump_stage runt_comp runt_div runt_ctrl
+NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
+
+# xschem needs its own folder under HOME, which CI leaves empty
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+
+.PHONY: all netlists sim test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch | build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+build/xschem:
+	mkdir -p $@
+
+$(XSCHEM_HOME)/.xschem:
+	mkdir -p $@
+
+clean:
+	rm -rf build
+
+# ---- tests and simulation ----
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+sim: netlists
+	signoff sim $(CONFIG) reg --corner tt --at vdd=0.30 --at iload=1e-6 --at range=1
+
+signoff: netlists
+	signoff run $(CONFIG)

@@ -1,0 +1,34 @@
+* reg: RUNT in regulation from a discharged start
+* ----------------------------------------------------------------------------
+* reg.sp  regulated VOUT, input power and PCE
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/runt_core.spice
+.include $ROOT/spice/runt_top.spice
+
+* pins
+vsrc  src   0 pwl(0 0 100n {vdd})
+rsrc  src   vin 10
+ven   en_s  0 pwl(0 0 1u 0 1.001u {ven})
+ren   en_s  en 1k
+vrng  rng_s 0 {range*ven}
+rrng  rng_s range 1k
+vref  ref_s 0 {vref}
+rref  ref_s vref 1k
+xdut  vin vout en range vref 0 runt_top
+
+* load, a current sink that saturates below 0.1 V
+vload vout sink 0
+bload sink 0 i={iload}*(1-exp(-v(sink)/0.02))
+
+.control
+set num_threads=1
+tran 2n 60u 0 10n uic
+let iin = -i(vsrc)
+let iload = i(vload)
+let stop = v(xdut.stop)
+set wr_singlescale
+set wr_vecnames
+wrdata reg.dat vout stop vin iin iload
+.endc
+.end

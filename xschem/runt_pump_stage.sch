@@ -1,0 +1,81 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {--------------------------------------------------------------
+ runt_pump_stage.sch   cross-coupled voltage-doubler pump stage
+--------------------------------------------------------------} 40 -760 0 0 0.3 0.3 {}
+T {--- ports ---} 40 -600 0 0 0.25 0.25 {}
+C {iopin.sym} 60 -560 0 0 {name=p1 lab=lo}
+C {iopin.sym} 60 -530 0 0 {name=p2 lab=hi}
+C {ipin.sym} 60 -500 0 0 {name=p3 lab=ckp}
+C {ipin.sym} 60 -470 0 0 {name=p4 lab=ckn}
+C {iopin.sym} 60 -440 0 0 {name=p5 lab=gnd}
+
+T {--- PMOS pair, n-well at hi ---} 240 -600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -480 0 0 {name=M3 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 -510 0 1 {name=l1 lab=hi}
+C {lab_pin.sym} 280 -480 0 0 {name=l2 lab=y}
+C {lab_pin.sym} 320 -480 0 1 {name=l3 lab=hi}
+C {lab_pin.sym} 320 -450 0 1 {name=l4 lab=x}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -480 0 0 {name=M4 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 -510 0 1 {name=l5 lab=hi}
+C {lab_pin.sym} 540 -480 0 0 {name=l6 lab=x}
+C {lab_pin.sym} 580 -480 0 1 {name=l7 lab=hi}
+C {lab_pin.sym} 580 -450 0 1 {name=l8 lab=y}
+T {W 8 um: transfer tau about 10 ns at 10 MHz,
+gate load under 2% of the flying cap} 240 -420 0 0 0.2 0.2 {}
+
+T {--- NMOS pair, isolated p-well at lo ---} 240 -340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -240 0 0 {name=M1 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 -270 0 1 {name=l9 lab=x}
+C {lab_pin.sym} 280 -240 0 0 {name=l10 lab=y}
+C {lab_pin.sym} 320 -240 0 1 {name=l11 lab=lo}
+C {lab_pin.sym} 320 -210 0 1 {name=l12 lab=lo}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 -240 0 0 {name=M2 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 -270 0 1 {name=l13 lab=y}
+C {lab_pin.sym} 540 -240 0 0 {name=l14 lab=x}
+C {lab_pin.sym} 580 -240 0 1 {name=l15 lab=lo}
+C {lab_pin.sym} 580 -210 0 1 {name=l16 lab=lo}
+T {W 4 um: half the PMOS width, matches its
+on-resistance at a gate drive of 3 VIN} 240 -180 0 0 0.2 0.2 {}
+
+T {--- flying caps ---} 760 -600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -480 0 0 {name=C1 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -510 0 0 {name=l17 lab=x}
+C {lab_pin.sym} 800 -450 0 0 {name=l18 lab=ckp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -480 0 0 {name=C2 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 -510 0 0 {name=l19 lab=y}
+C {lab_pin.sym} 960 -450 0 0 {name=l20 lab=ckn}
+T {3 pF each: R_ssl about 4.5/(f C) over three stages.
+The met3 plate (c1) faces the clock, so its
+parasitic loads the driver and not the pumped node.} 760 -420 0 0 0.2 0.2 {}
+
+T {--- parasitic estimates ---} 760 -320 0 0 0.25 0.25 {}
+C {capa.sym} 800 -240 0 0 {name=CB1 m=1 value=25f lvs_ignore=open}
+C {lab_pin.sym} 800 -270 0 0 {name=l21 lab=ckp}
+C {lab_pin.sym} 800 -210 0 0 {name=l22 lab=gnd}
+C {capa.sym} 900 -240 0 0 {name=CB2 m=1 value=25f lvs_ignore=open}
+C {lab_pin.sym} 900 -270 0 0 {name=l23 lab=ckn}
+C {lab_pin.sym} 900 -210 0 0 {name=l24 lab=gnd}
+C {capa.sym} 1000 -240 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1000 -270 0 0 {name=l25 lab=x}
+C {lab_pin.sym} 1000 -210 0 0 {name=l26 lab=gnd}
+C {capa.sym} 1100 -240 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1100 -270 0 0 {name=l27 lab=y}
+C {lab_pin.sym} 1100 -210 0 0 {name=l28 lab=gnd}
+T {CB: MIM bottom plate, 1498 um2 and 155 um of met3
+CW: wire load} 760 -180 0 0 0.2 0.2 {}
+
+T {--- well diodes ---} 1240 -600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/diode.sym} 1280 -480 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=30 perim=22 lvs_ignore=open spiceprefix=X}
+C {lab_pin.sym} 1280 -450 0 0 {name=l29 lab=lo}
+C {lab_pin.sym} 1280 -510 0 0 {name=l30 lab=hi}
+C {sky130_fd_pr/diode.sym} 1400 -480 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=160 perim=52 lvs_ignore=open spiceprefix=X}
+C {lab_pin.sym} 1400 -450 0 0 {name=l31 lab=gnd}
+C {lab_pin.sym} 1400 -510 0 0 {name=l32 lab=hi}
+T {The deep n-well shares the PMOS n-well and sits at hi.
+D1 p-well to DNW (30 um2), D2 substrate to DNW
+and n-well (160 um2), both estimates.} 1240 -420 0 0 0.2 0.2 {}
