@@ -14,7 +14,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 # xschem needs its own folder under HOME, which CI leaves empty
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists sim test signoff clean
+.PHONY: all netlists sim test signoff clean oneoff-r2 oneoff-r3
 
 all: netlists
 
@@ -45,3 +45,21 @@ sim: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# ---- one-off runs, outside CI ----
+
+ONEOFF := benches/oneoff.toml
+
+oneoff-r2: netlists
+	signoff sim $(ONEOFF) r2 --corner tt
+
+oneoff-r3: netlists build/oneoff/r3_stress.sp
+	signoff sim $(ONEOFF) r3 --corner tt
+
+build/oneoff/r3_stress.sp: benches/oneoff/r3_stress.sp benches/devvolt.py $(NETLISTS) spice/runt_core.spice spice/runt_top.spice
+	mkdir -p build/oneoff
+	$(PYTHON) benches/devvolt.py control build/oneoff/r3_map.json \
+	  "xdut vin vout en range vref 0 runt_top" \
+	  $(NETLISTS) spice/runt_core.spice spice/runt_top.spice > build/oneoff/r3_checks.ctl
+	cat benches/oneoff/r3_stress.sp build/oneoff/r3_checks.ctl > $@
+	printf '.endc\n.end\n' >> $@

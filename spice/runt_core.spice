@@ -2,12 +2,12 @@
 * runt_core.spice  ring, bank B and both pump chains
 * ----------------------------------------------------------------------------
 
-.subckt runt_core vina vinb vout run gnd
+.subckt runt_core vina vinb vout run runb gnd
 
 * ring, one crossed pair closes the loop
-xring1 p3n p3p p1p p1n ca1p ca1n run vina gnd runt_btro_cell
-xring2 p1p p1n p2p p2n ca2p ca2n run vina gnd runt_btro_cell
-xring3 p2p p2n p3p p3n ca3p ca3n run vina gnd runt_btro_cell
+xring1 p3n p3p p1p p1n ca1p ca1n run runb vina gnd runt_btro_cell
+xring2 p1p p1n p2p p2n ca2p ca2n run runb vina gnd runt_btro_cell
+xring3 p2p p2n p3p p3n ca3p ca3n run runb vina gnd runt_btro_cell
 
 * bank B, one cell later than bank A so the packets interleave
 xbankb1 p2p p2n cb1p cb1n vinb gnd runt_bankb_cell
@@ -49,6 +49,7 @@ cwv1a v1a  gnd 4f
 cwv2a v2a  gnd 4f
 cwv1b v1b  gnd 4f
 cwv2b v2b  gnd 4f
-cwrun run  gnd 10f
+cwrun  run  gnd 10f
+cwrunb runb gnd 10f
 
 .ends runt_core

@@ -4,8 +4,8 @@
 
 .subckt runt_top vin vout en range vref gnd
 
-xctrl vin vina vinb vout en range stop run gnd runt_ctrl
-xcore vina vinb vout run gnd runt_core
+xctrl vin vina vinb vout en range stop run runb gnd runt_ctrl
+xcore vina vinb vout run runb gnd runt_core
 xcomp vout tap vref en stop gnd runt_comp
 xdiv  vout tap en gnd runt_div
 

@@ -25,8 +25,9 @@ C {lab_pin.sym} 580 -510 0 1 {name=l5 lab=hi}
 C {lab_pin.sym} 540 -480 0 0 {name=l6 lab=x}
 C {lab_pin.sym} 580 -480 0 1 {name=l7 lab=hi}
 C {lab_pin.sym} 580 -450 0 1 {name=l8 lab=y}
-T {W 8 um: transfer tau about 10 ns at 10 MHz,
-gate load under 2% of the flying cap} 240 -420 0 0 0.2 0.2 {}
+T {W 8 um: transfer tau about 10 ns at 10 MHz.
+Wider switches lose more to gate load and
+cross-conduction than they gain (tt, ss_cold).} 240 -420 0 0 0.2 0.2 {}
 
 T {--- NMOS pair, isolated p-well at lo ---} 240 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -240 0 0 {name=M1 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -53,7 +54,17 @@ T {3 pF each: R_ssl about 4.5/(f C) over three stages.
 The met3 plate (c1) faces the clock, so its
 parasitic loads the driver and not the pumped node.} 760 -420 0 0 0.2 0.2 {}
 
-T {--- parasitic estimates ---} 760 -320 0 0 0.25 0.25 {}
+T {--- hi node cap ---} 1060 -600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -480 0 0 {name=C3 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -510 0 0 {name=l45 lab=hi}
+C {lab_pin.sym} 1100 -450 0 0 {name=l46 lab=gnd}
+T {2 pF: the stage outputs have little capacitance of their own,
+and at start-up they swing 0.4 V below ground and above the
+next DNW. C3 limits both well junctions to 0.26 V, except
+0.36 V at ss_cold, VIN 0.40 V, with the clocks held at full
+swing before RUN. Its met3 plate is on gnd, so no estimate.} 1060 -420 0 0 0.2 0.2 {}
+
+T {--- parasitic estimates ---} 760 -300 0 0 0.25 0.25 {}
 C {capa.sym} 800 -240 0 0 {name=CB1 m=1 value=25f lvs_ignore=open}
 C {lab_pin.sym} 800 -270 0 0 {name=l21 lab=ckp}
 C {lab_pin.sym} 800 -210 0 0 {name=l22 lab=gnd}
@@ -69,13 +80,39 @@ C {lab_pin.sym} 1100 -210 0 0 {name=l28 lab=gnd}
 T {CB: MIM bottom plate, 1498 um2 and 155 um of met3
 CW: wire load} 760 -180 0 0 0.2 0.2 {}
 
-T {--- well diodes ---} 1240 -600 0 0 0.25 0.25 {}
-C {sky130_fd_pr/diode.sym} 1280 -480 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=30 perim=22 lvs_ignore=open spiceprefix=X}
-C {lab_pin.sym} 1280 -450 0 0 {name=l29 lab=lo}
-C {lab_pin.sym} 1280 -510 0 0 {name=l30 lab=hi}
-C {sky130_fd_pr/diode.sym} 1400 -480 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=160 perim=52 lvs_ignore=open spiceprefix=X}
-C {lab_pin.sym} 1400 -450 0 0 {name=l31 lab=gnd}
-C {lab_pin.sym} 1400 -510 0 0 {name=l32 lab=hi}
-T {The deep n-well shares the PMOS n-well and sits at hi.
-D1 p-well to DNW (30 um2), D2 substrate to DNW
-and n-well (160 um2), both estimates.} 1240 -420 0 0 0.2 0.2 {}
+T {--- well bias ---} 1540 -600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -480 0 0 {name=M5 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1600 -510 0 1 {name=l33 lab=lo}
+C {lab_pin.sym} 1560 -480 0 0 {name=l34 lab=hi}
+C {lab_pin.sym} 1600 -480 0 1 {name=l35 lab=dnw}
+C {lab_pin.sym} 1600 -450 0 1 {name=l36 lab=dnw}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 -480 0 0 {name=M6 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1800 -510 0 1 {name=l37 lab=hi}
+C {lab_pin.sym} 1760 -480 0 0 {name=l38 lab=lo}
+C {lab_pin.sym} 1800 -480 0 1 {name=l39 lab=dnw}
+C {lab_pin.sym} 1800 -450 0 1 {name=l40 lab=dnw}
+T {M5, M6 hold the deep n-well at the higher of lo and hi.
+A plain tie to hi lets the p-well sit 0.7 V above the DNW
+for about 0.3 us after the clocks start (ff_hot, VIN 0.40 V).
+W 4 um: the DNW follows a fast rise of lo within a few ns.} 1540 -420 0 0 0.2 0.2 {}
+
+T {--- well diodes ---} 1540 -300 0 0 0.25 0.25 {}
+C {capa.sym} 1580 -200 0 0 {name=CD1 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 1580 -230 0 0 {name=l29 lab=dnw}
+C {lab_pin.sym} 1580 -170 0 0 {name=l30 lab=lo}
+C {sky130_fd_pr/diode.sym} 1700 -200 0 0 {name=D1 model=model__parasitic__diode_ps2dn area=80 perim=36 lvs_ignore=open spiceprefix=X}
+C {lab_pin.sym} 1700 -170 0 0 {name=l31 lab=gnd}
+C {lab_pin.sym} 1700 -230 0 0 {name=l32 lab=dnw}
+C {capa.sym} 1820 -200 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1820 -230 0 0 {name=l41 lab=dnw}
+C {lab_pin.sym} 1820 -170 0 0 {name=l42 lab=gnd}
+C {capa.sym} 1920 -200 0 0 {name=CN1 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 1920 -230 0 0 {name=l43 lab=hi}
+C {lab_pin.sym} 1920 -170 0 0 {name=l44 lab=gnd}
+T {D1: substrate to DNW, 80 um2 estimate.
+CD1: p-well to DNW junction (30 um2) as a capacitance.
+CN1: PMOS n-well to substrate (80 um2) as a capacitance.
+The kit pw2dn diode is left out because its tiny series
+resistance stalls ngspice whenever it sits between two
+live nodes or is forward-biased. Read its bias as
+v(lo) - v(dnw), and the n-well bias as -v(hi).} 1540 -140 0 0 0.2 0.2 {}

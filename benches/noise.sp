@@ -1,0 +1,37 @@
+* noise: estimate of VOUT noise from .noise, ring held
+* ----------------------------------------------------------------------------
+* noise.sp  small-signal output noise around the regulated point
+* ----------------------------------------------------------------------------
+
+* ngspice has no periodic noise analysis, so this is an estimate. The ring
+* is held (TAP above VREF), and the pump is replaced by its averaged output
+* resistance in regulation, 100 kohm from a 1.80 V source. The figure is the
+* noise of that network with the IP's divider, comparator input and C_OUT.
+
+.include $ROOT/spice/runt_core.spice
+.include $ROOT/spice/runt_top.spice
+
+* pins
+vsrc  src   0 {vdd}
+rsrc  src   vin 10
+ven   en_s  0 {ven}
+ren   en_s  en 1k
+vrng  rng_s 0 {ven}
+rrng  rng_s range 1k
+vref  ref_s 0 0.55
+rref  ref_s vref 1k
+xdut  vin vout en range vref 0 runt_top
+
+* averaged pump, see above
+vpump pump 0 1.80
+rpump pump vout 100k
+
+.control
+set num_threads=1
+op
+noise v(vout) vpump dec 20 1k 1g
+setplot noise2
+let vout_uvrms = onoise_total * 1e6
+print vout_uvrms
+.endc
+.end

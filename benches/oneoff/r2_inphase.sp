@@ -1,0 +1,41 @@
+* r2_inphase: ring started in phase, time to a full differential swing
+* ----------------------------------------------------------------------------
+* r2_inphase.sp  whole circuit from all nodes at 0, RUN from EN
+* ----------------------------------------------------------------------------
+
+* Every node starts at 0 (uic), so all six phases start in phase. The ring
+* must leave the common mode through its own hold and keeper, and reach
+* |P3+ - P3-| >= 2.5 VIN within 20 ring cycles of RUN rising.
+
+.include $ROOT/spice/runt_core.spice
+.include $ROOT/spice/runt_top.spice
+
+* pins
+vsrc  src   0 pwl(0 0 100n {vdd})
+rsrc  src   vin 10
+ven   en_s  0 pwl(0 0 1u 0 1.001u {ven})
+ren   en_s  en 1k
+vrng  rng_s 0 {ven}
+rrng  rng_s range 1k
+vref  ref_s 0 {vref}
+rref  ref_s vref 1k
+xdut  vin vout en range vref 0 runt_top
+vload vout sink 0
+bload sink 0 i=1e-6*(1-exp(-v(sink)/0.02))
+
+.control
+set num_threads=1
+save v(xdut.run) v(xdut.xcore.p3p) v(xdut.xcore.p3n) v(vin) v(vout)
+tran 1n 12u 0 5n uic
+let swing = abs(v(xdut.xcore.p3p) - v(xdut.xcore.p3n))
+let full = 2.5 * {vdd}
+meas tran t_run when v(xdut.run)={ven/2} rise=1
+meas tran t_full when swing=full rise=1
+meas tran t_edge1 when v(xdut.xcore.p3p)=v(xdut.xcore.p3n) rise=10
+meas tran t_edge2 when v(xdut.xcore.p3p)=v(xdut.xcore.p3n) rise=20
+let fosc_mhz = 10 / (t_edge2 - t_edge1) / 1e6
+let cycles_to_full = (t_full - t_run) * fosc_mhz * 1e6
+print fosc_mhz
+print cycles_to_full
+.endc
+.end
