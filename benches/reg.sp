@@ -23,7 +23,7 @@ bload sink 0 i={iload}*(1-exp(-v(sink)/0.02))
 
 .control
 set num_threads=1
-tran 2n 60u 0 10n uic
+tran 2n 100u 0 10n uic
 let iin = -i(vsrc)
 let iload = i(vload)
 let stop = v(xdut.stop)
