@@ -94,6 +94,7 @@ def window_extreme(time, signal, start, stop, pick):
 # ----------------------------------------------------------------------------
 
 MIN_CYCLES = 3
+REGULATING_V = 1.0
 
 
 def measure_reg(table, enable_time=1e-6):
@@ -101,11 +102,13 @@ def measure_reg(table, enable_time=1e-6):
 
     The first cycle holds the start-up overshoot, so the minimum and the
     averages use the cycles after it. The maximum covers the whole run from
-    EN rising, first overshoot included.
+    EN rising, first overshoot included. An edge counts only with VOUT above
+    1.0 V: while VOUT is still low the unpowered comparator can glitch stop.
     """
     time = table["time"]
     vout = table["vout"]
     edges = rising_crossings(time, table["stop"] - 0.5 * vout, 0.0)
+    edges = edges[np.interp(edges, time, vout) > REGULATING_V]
     settled = edges[1:]
     if len(settled) < MIN_CYCLES + 1:
         raise MeasureError(f"{max(len(settled) - 1, 0)} whole hysteresis cycles after the first, "
@@ -135,15 +138,22 @@ RING_CYCLES = 20
 
 
 def measure_openloop(table):
-    """Averages over the last whole ring cycles, counted on one phase pair."""
+    """Averages over the last whole ring cycles, counted on one phase pair.
+
+    vout_drift_mv is the change of that average from the window before, so
+    a run that has not settled says so.
+    """
     time = table["time"]
     edges = rising_crossings(time, table["phase"], 0.0)
     if len(edges) < RING_CYCLES + 1:
         raise MeasureError(f"{max(len(edges) - 1, 0)} whole ring cycles, {RING_CYCLES} needed")
 
     start, stop = edges[-RING_CYCLES - 1], edges[-1]
+    before = edges[-2 * RING_CYCLES - 1] if len(edges) > 2 * RING_CYCLES else edges[0]
     return {
         "vout": window_mean(time, table["vout"], start, stop),
+        "vout_drift_mv": 1e3 * (window_mean(time, table["vout"], start, stop)
+                                - window_mean(time, table["vout"], before, start)),
         "iin_ua": 1e6 * window_mean(time, table["iin"], start, stop),
         "fosc_mhz": 1e-6 * RING_CYCLES / (stop - start),
     }

@@ -23,8 +23,12 @@ rref  ref_s vref 1k
 xdut  vin vout en range vref 0 runt_top
 
 * averaged pump, see above
-vpump pump 0 1.80
+vpump pump 0 dc 1.80 ac 1
 rpump pump vout 100k
+
+* The held ring leaves floating rails that stall the operating point, so
+* every node gets 1 Tohm to ground, whose noise is negligible at VOUT.
+.option rshunt=1e12
 
 .control
 set num_threads=1

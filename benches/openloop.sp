@@ -22,9 +22,15 @@ xdut  vin vout en range vref 0 runt_top
 vload vout sink 0
 bload sink 0 i={iload}*(1-exp(-v(sink)/0.02))
 
+* The pump settles over hundreds of microseconds from zero, so VOUT and the
+* inner pump nodes start below their expected steady state. Any part of the
+* approach left in the averaging window then reads low, never high.
+.ic v(vout)=1.6 v(xdut.xcore.v2a)=1.1 v(xdut.xcore.v2b)=1.1
++ v(xdut.xcore.v1a)=0.65 v(xdut.xcore.v1b)=0.65
+
 .control
 set num_threads=1
-tran 2n 40u 0 10n uic
+tran 2n 200u 0 10n uic
 let iin = -i(vsrc)
 let phase = v(xdut.xcore.p3p) - v(xdut.xcore.p3n)
 set wr_singlescale

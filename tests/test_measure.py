@@ -94,6 +94,16 @@ def test_reg_counts_rising_edges_of_stop():
         right["cycles"] != wrong["cycles"]
 
 
+def test_reg_ignores_stop_glitch_at_low_vout():
+    table = regulation()
+    glitch = (table["time"] > 2e-6) & (table["time"] < 2.5e-6)
+    table["vout"][glitch] = 0.2
+    table["stop"][glitch] = 0.3
+    clean = measure.measure_reg(regulation())
+    assert measure.measure_reg(table)["vout_avg"] == pytest.approx(clean["vout_avg"], abs=1e-6)
+    assert measure.measure_reg(table)["cycles"] == clean["cycles"]
+
+
 def test_reg_too_few_cycles():
     with pytest.raises(measure.MeasureError):
         measure.measure_reg(regulation(cycles=4))
@@ -128,6 +138,18 @@ def test_openloop_averages_the_end():
     figures = measure.measure_openloop({"time": time, "vout": vout, "phase": phase,
                                         "iin": np.ones_like(time) * 1e-6})
     assert figures["vout"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["vout_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_openloop_drift_sign():
+    time = np.linspace(0, 10e-6, 200001)
+    phase = np.sin(2 * np.pi * 10e6 * time)
+    for slope in (+1e4, -1e4):
+        vout = 1.8 + slope * time
+        figures = measure.measure_openloop({"time": time, "vout": vout, "phase": phase,
+                                            "iin": np.ones_like(time) * 1e-6})
+        # 20 cycles of 100 ns at 10 mV/us move the average by 20 mV
+        assert figures["vout_drift_mv"] == pytest.approx(slope * 2e-6 * 1e3, rel=1e-3)
 
 
 def test_openloop_needs_whole_cycles():
