@@ -14,7 +14,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 # xschem needs its own folder under HOME, which CI leaves empty
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists sim test signoff clean oneoff-r2 oneoff-r3
+.PHONY: all netlists sim test signoff clean oneoff-r2 oneoff-r3 schematics
 
 all: netlists
 
@@ -63,3 +63,11 @@ build/oneoff/r3_stress.sp: benches/oneoff/r3_stress.sp benches/devvolt.py $(NETL
 	  $(NETLISTS) spice/runt_core.spice spice/runt_top.spice > build/oneoff/r3_checks.ctl
 	cat benches/oneoff/r3_stress.sp build/oneoff/r3_checks.ctl > $@
 	printf '.endc\n.end\n' >> $@
+
+# ---- leaf schematics, rewritten from their scripts ----
+
+schematics:
+	cd tools/schgen/comp && $(PYTHON) runt_comp.py ../../../xschem/runt_comp.sch
+	cd tools/schgen/comp && $(PYTHON) runt_div.py 24.4 38.7 8000 8 ../../../xschem/runt_div.sch
+	cd tools/schgen/ctrl && $(PYTHON) runt_ctrl.py 2 1.5 ../../../xschem/runt_ctrl.sch
+	cd tools/schgen/ring && $(PYTHON) ring_cells.py ../../../xschem $$(cat sizes.txt)

@@ -219,3 +219,4 @@ C {lab_pin.sym} 2120 -270 0 0 {name=l122 lab=gnd}
 C {capa.sym} 2220 -300 0 0 {name=CW7 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 2220 -330 0 0 {name=l123 lab=vinb_mid}
 C {lab_pin.sym} 2220 -270 0 0 {name=l124 lab=gnd}
+T {Written by tools/schgen/ctrl/runt_ctrl.py. Change the script, then rerun make schematics.} 40 -1100 0 0 0.2 0.2 {}

@@ -20,6 +20,7 @@ xdut  vin vout en range vref 0 runt_top
 .control
 set num_threads=1
 tran 2n 55u 0 10n uic
-let stopv = v(xdut.stop) - 0.5 * v(vout)
-meas tran t_hold2 when stopv=0 rise=2
+meas tran t_release when v(xdut.run)=0.5 rise=1
+meas tran t_hold1 when v(xdut.run)=0.5 fall=1
+meas tran t_hold2 when v(xdut.run)=0.5 fall=2
 meas tran vout_max max v(vout)
