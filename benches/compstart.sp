@@ -49,15 +49,20 @@ cstop4 stop4 0 20f
 set num_threads=1
 tran 20n 2.1m 0 200n uic
 
-* first rising stop, where stop passes half of its own supply by 20 mV
-let half1 = v(stop1) - 0.5 * v(vout1)
-let half2 = v(stop2) - 0.5 * v(vout2)
-let half3 = v(stop3) - 0.5 * v(vout3)
-let half4 = v(stop4) - 0.5 * v(vout4)
-meas tran t_stop_fast when half1=0.02 rise=1
-meas tran t_stop_slow when half2=0.02 rise=1
-meas tran t_valid_fast when half3=0.02 rise=1
-meas tran t_valid_slow when half4=0.02 rise=1
+* first rising stop: stop above half of its own supply and above 0.5 V,
+* the lowest level at which the control block's stop input acts
+let over1 = v(stop1) - 0.5 * v(vout1)
+let over2 = v(stop2) - 0.5 * v(vout2)
+let over3 = v(stop3) - 0.5 * v(vout3)
+let over4 = v(stop4) - 0.5 * v(vout4)
+let half1 = (over1 + v(stop1) - 0.5 - abs(over1 - v(stop1) + 0.5)) / 2
+let half2 = (over2 + v(stop2) - 0.5 - abs(over2 - v(stop2) + 0.5)) / 2
+let half3 = (over3 + v(stop3) - 0.5 - abs(over3 - v(stop3) + 0.5)) / 2
+let half4 = (over4 + v(stop4) - 0.5 - abs(over4 - v(stop4) + 0.5)) / 2
+meas tran t_stop_fast when half1=0 rise=1
+meas tran t_stop_slow when half2=0 rise=1
+meas tran t_valid_fast when half3=0 rise=1
+meas tran t_valid_slow when half4=0 rise=1
 meas tran v_stop_fast find v(vout1) at=t_stop_fast
 meas tran v_stop_slow find v(vout2) at=t_stop_slow
 meas tran v_valid_fast find v(vout3) at=t_valid_fast

@@ -6,6 +6,7 @@
 
     python3 benches/measure.py reg      [FILE]
     python3 benches/measure.py openloop [FILE]
+    python3 benches/measure.py startup  [FILE]
 
 FILE defaults to $SIGNOFF_DIR/<mode>.dat. A missing, garbled or short table
 exits non-zero, so the run fails rather than reporting a figure.
@@ -160,12 +161,36 @@ def measure_openloop(table):
 
 
 # ----------------------------------------------------------------------------
+# Start-up bench
+# ----------------------------------------------------------------------------
+
+TARGET_V = 0.9 * 1.80
+
+
+def measure_startup(table, enable_time=1e-6):
+    """Time from EN rising to VOUT first at 90 % of 1.80 V, and the last VOUT.
+
+    A run that never gets there gives no t90_us, so its row reads as not
+    measured rather than as a time.
+    """
+    time = table["time"]
+    vout = table["vout"]
+    figures = {"vout_end": vout[-1]}
+    reached = rising_crossings(time, vout, TARGET_V)
+    reached = reached[reached > enable_time]
+    if len(reached):
+        figures["t90_us"] = 1e6 * (reached[0] - enable_time)
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 MODES = {
     "reg": (["time", "vout", "stop", "vin", "iin", "iload"], measure_reg),
     "openloop": (["time", "vout", "phase", "iin"], measure_openloop),
+    "startup": (["time", "vout"], measure_startup),
 }
 
 

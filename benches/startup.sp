@@ -19,10 +19,10 @@ xdut  vin vout en range vref 0 runt_top
 
 .control
 set num_threads=1
+save v(vout)
 tran 2n 71u 0 10n uic
-meas tran vout_end find v(vout) at=71u
-meas tran t90 when v(vout)=1.62 rise=1
-let t90_us = (t90 - 1u) * 1e6
-print t90_us
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat vout
 .endc
 .end

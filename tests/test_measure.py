@@ -161,6 +161,34 @@ def test_openloop_needs_whole_cycles():
 
 
 # ----------------------------------------------------------------------------
+# Synthetic start-up waveform
+# ----------------------------------------------------------------------------
+
+def test_startup_known_answer():
+    time = np.linspace(0, 70e-6, 70001)
+    # EN at 1 us, then 0.1 V/us: 1.62 V at 17.2 us after EN
+    vout = np.clip((time - 1e-6) * 1e5, 0, 1.80)
+    figures = measure.measure_startup({"time": time, "vout": vout})
+    assert figures["t90_us"] == pytest.approx(16.2, abs=0.01)
+    assert figures["vout_end"] == pytest.approx(1.80)
+
+
+def test_startup_not_reached_gives_no_time():
+    time = np.linspace(0, 70e-6, 7001)
+    vout = np.clip(time * 1e4, 0, 0.9)
+    figures = measure.measure_startup({"time": time, "vout": vout})
+    assert "t90_us" not in figures
+    assert figures["vout_end"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_startup_ignores_time_before_enable():
+    time = np.linspace(0, 20e-6, 20001)
+    vout = np.where(time < 0.5e-6, 1.7, np.clip((time - 2e-6) * 2e5, 0, 1.8))
+    figures = measure.measure_startup({"time": time, "vout": vout})
+    assert figures["t90_us"] == pytest.approx(1.0 + 8.1, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
 # Files and command line
 # ----------------------------------------------------------------------------
 
