@@ -26,15 +26,28 @@ bload sink 0 i=1e-6*(1-exp(-v(sink)/0.02))
 .control
 set num_threads=1
 save v(xdut.run) v(xdut.xcore.p3p) v(xdut.xcore.p3n) v(vin) v(vout)
+save v(xdut.xcore.p1p) v(xdut.xcore.p1n) v(xdut.xcore.xring1.rbp_p) v(xdut.xcore.xring1.rbn_p) v(xdut.xcore.ca1p)
 tran 1n 12u 0 5n uic
-let swing = abs(v(xdut.xcore.p3p) - v(xdut.xcore.p3n))
-let full = 2.5 * {vdd}
-meas tran t_run when v(xdut.run)={ven/2} rise=1
-meas tran t_full when swing=full rise=1
-meas tran t_edge1 when v(xdut.xcore.p3p)=v(xdut.xcore.p3n) rise=10
-meas tran t_edge2 when v(xdut.xcore.p3p)=v(xdut.xcore.p3n) rise=20
+let margin = abs(v(xdut.xcore.p3p) - v(xdut.xcore.p3n)) - 2.5 * v(vin)
+meas tran t_run when v(xdut.run)=0.5 rise=1
+meas tran t_full when margin=0 rise=1
+let phase = v(xdut.xcore.p3p) - v(xdut.xcore.p3n)
+meas tran t_edge1 when phase=0 rise=10
+meas tran t_edge2 when phase=0 rise=20
 let fosc_mhz = 10 / (t_edge2 - t_edge1) / 1e6
 let cycles_to_full = (t_full - t_run) * fosc_mhz * 1e6
+meas tran swing_late max phase from=t_edge1 to=t_edge2
+let swing_late_per_vin = swing_late / v(vin)[length(time) - 1]
+print swing_late_per_vin
+let p1p = v(xdut.xcore.p1p)
+let p1n = v(xdut.xcore.p1n)
+let nbp = v(xdut.xcore.xring1.rbp_p)
+let nbn = v(xdut.xcore.xring1.rbn_p)
+let clock = v(xdut.xcore.ca1p)
+let run = v(xdut.run)
+set wr_singlescale
+set wr_vecnames
+wrdata r2.dat p1p p1n nbp nbn clock run
 print fosc_mhz
 print cycles_to_full
 .endc

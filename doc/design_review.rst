@@ -1,0 +1,165 @@
+.. --------------------------------------------------------------------------
+.. design_review.rst  findings of the plan review and their coverage
+.. --------------------------------------------------------------------------
+
+==========================
+RUNT design review table
+==========================
+
+1. Scope
+========
+
+The plan was reviewed by reading and hand calculation before any design work
+(findings R1 to R6 and m1 to m5), and a second reading of the plan and the
+specification added cases S1 to S3. The table in section 2 gives each case,
+its severity, the fix or the reason for none, the run or row that covers it,
+and the result so far. Every result is from the schematic (xschem leaves with
+estimated parasitics), and the figures come from one whole `signoff run
+signoff/runt.toml` and from `make oneoff-r2` and `make oneoff-r3`, all at the
+typical corner unless a corner is named.
+
+2. Findings
+===========
+
+The findings and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 18 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result so far
+   * - R1
+     - Overshoot at the strongest point (VIN 0.40 V, ff_hot, no load):
+       one packet plus slew times a 50 ns stop latency gives 1.93 to 1.96 V.
+     - serious
+     - Overshoot budget of 75 mV, stop latency of 20 ns, ring hold within one
+       phase step, bank B clocked one cell later, divider lead.
+     - rows reg_h_max, reg_l_max, reg_mc_max (maximum over the whole run
+       from EN rising, see S2)
+     - Open. The comparator takes 140 to 250 ns from TAP crossing to stop,
+       and VOUT reaches 1.986 V at ff_hot 0.40 V and 1.969 V in the worst
+       mismatch sample at tt 0.40 V. The one-off edge count after the TAP
+       crossing was not run.
+   * - R2
+     - From all nodes at 0 the ring can stay in common mode, so the pump
+       never starts.
+     - serious
+     - Cross-coupled keeper in every cell; RUN low forces Out+ high and Out-
+       low in every cell and resets the rails, and the release edge kicks the
+       rails through small MIM capacitors.
+     - row startup_t90 at every corner; `make oneoff-r2`
+     - Met at tt: from all nodes at 0, the P3 pair first reaches 2.5 VIN
+       0.53 ring cycles after RUN rises. The steady differential swing is
+       only 1.75 VIN (0.52 V), so the bootstrap does not reach -VIN and
+       2 VIN. At ss_cold the ring does not start at all.
+   * - R3
+     - RUN had no way into the ring, and a RUN-gated device on a phase node
+       sees up to 2.38 V or conducts when meant off.
+     - serious
+     - run and runb ports on runt_btro_cell, driven from a control rail of
+       EN less one threshold (0.84 to 1.18 V), with the hold devices in the
+       half's own wells.
+     - reg rows; `make oneoff-r3` (VIN 0.40 V, start-up, two RUN holds, EN
+       low; 1.98 V between terminals, 0.3 V forward)
+     - Fails. Of 328 devices, the comparator's output stage sees up to
+       2.18 V when VOUT overshoots to 1.95 V, the control block's delay
+       discharge pfet forward-biases its n-well by 1.05 V when EN falls, and
+       pump and ring-inverter source and drain junctions reach 0.5 to 0.72 V
+       forward during transfers. The ring inverters' forward body bias equals
+       VIN by design, at the limit at 0.30 V and over it at 0.40 V. ss_cold at
+       0.25 V was not run.
+   * - R4
+     - Too little capability at ss_cold, VIN 0.25 V: the ring never stops.
+     - serious
+     - Capability budget with 25 % margin, banks A and B of 3 pF.
+     - rows reg_l_min, reg_h25_min, pce_range_l at ss_cold
+     - Open and worse than the case: at ss_cold the ring does not start at
+       VIN 0.25 or 0.30 V. At tt, 2 uA at 0.30 V tops out at 1.37 V and open
+       loop gives 1.52 V against 1.85 V.
+   * - R5
+     - Restart too slow for the undershoot at 2 uA.
+     - serious
+     - First-stage idle of 60 nA or more, hysteresis about 15 mV, restart
+       latency of 450 ns.
+     - rows reg_h_min, reg_mc_min_030
+     - Open. The comparator restarts in 550 to 950 ns (block runs while
+       designing), VOUT falls to 1.640 V at ff_hot 0.30 V 2 uA, and tt at
+       2 uA does not regulate.
+   * - R6
+     - A start-up bench with TAP forced high cannot see a false stop.
+     - serious
+     - compstart from zero bias with two passes, through the real divider
+       and with TAP forced, at 1 V/us and 1 mV/us.
+     - rows comp_startup, comp_startup_trip
+     - comp_startup met (worst 1.368 V at ss_cold). comp_startup_trip missed
+       on the 1 V/us ramp (1.936 V at tt) from the comparator latency; the
+       1 mV/us ramp gives 1.792 to 1.799 V and no early stop.
+   * - m1
+     - Open loop puts about 2.7 V on the VOUT-powered blocks.
+     - minor
+     - A test-only condition, stated in the datasheet with its worst device
+       voltage.
+     - openloop at ff_hot
+     - Open loop reaches 2.00 V at ff_hot with 2 uA in this design. The worst
+       device voltage of that run was not extracted.
+   * - m2
+     - A load resistor is undefined at zero load and draws 1.89 uA at 1.70 V.
+     - minor
+     - Current-sink loads that saturate below 0.1 V, none at zero load.
+     - every bench with a load
+     - Done.
+   * - m3
+     - Core MIM under-counted.
+     - minor
+     - Counted at the new sizes.
+     - datasheet, section 4
+     - The core now holds 221 pF of MIM, twice the 110 pF of the plan,
+       because the ring needs 6 pF ring capacitors and separate drive
+       triplers.
+   * - m4
+     - The ring's cold start at ss_cold runs on subthreshold current.
+     - minor
+     - Ring at full swing within 20 us of RUN at ss_cold, 0.25 V.
+     - startup_t90 at ss_cold
+     - Open: the ring does not start at ss_cold.
+   * - m5
+     - A pump stage's p-well rises before its DNW when EN rises.
+     - minor
+     - The DNW of each stage sits at the higher of lo and hi through two
+       cross-coupled pfets, with 2 pF from hi to ground.
+     - `make oneoff-r3`; block runs while designing
+     - At tt the well selector holds the DNW above the p-well. The block
+       runs showed 0.36 V forward at ss_cold, VIN 0.40 V, with clocks held
+       at full swing before RUN, which is open.
+   * - S1
+     - Re-enable with VOUT still at 1.80 V: the comparator restarts from
+       zero bias after RUN, so the pump can drive VOUT towards 4 V.
+     - serious
+     - en port on runt_comp and runt_div, start-up on en rising as well as on
+       VOUT's ramp; RUN follows EN after about 1 us.
+     - block runs while designing (stop valid 37 to 79 ns after en rises
+       with VOUT at 1.85 V, RUN 0.80 to 1.22 us after EN)
+     - Fixed at block level. No whole-circuit bench toggles EN high, low and
+       high yet, so the highest VOUT of that sequence is not measured.
+   * - S2
+     - The first overshoot after enable at VIN 0.40 V is excluded from every
+       row.
+     - serious
+     - reg measures vout_max over the whole run from EN rising; vout_min and
+       the averages stay on settled cycles.
+     - rows reg_h_max, reg_l_max, reg_mc_max
+     - Fixed in the measurement; the rows are missed (see R1).
+   * - S3
+     - Forcing a fixed state at each stop adds up to three pump packets
+       after RUN falls.
+     - serious
+     - Suggested: stop freezes each cell, and only EN low forces the start
+       state.
+     - rows reg_h_max, reg_mc_max
+     - Not fixed. RUN low still forces every cell, and RUNB is the
+       complement of the same RUN, so a freeze needs a third control line.

@@ -44,7 +44,27 @@ The pins of runt_top are listed below, all referred to GND, which is also the su
 
 ## 3. Results
 
-RESULTS_TABLE
+The main figures are given below, each from the schematic (no block is drawn and no model is
+built yet) and from one whole `signoff run signoff/runt.toml` over the corners tt, ss_cold and
+ff_hot. The datasheet, `doc/datasheet.rst`, lists every row, and `signoff/pending` lists every
+row that is still open with its reason.
+
+| Figure                                           | Limit          | Result                     | Run, source              |
+|--------------------------------------------------|----------------|----------------------------|--------------------------|
+| VOUT average, tt, VIN 0.30 V, 1 uA (function_tt) | 1.75 to 1.85 V | 1.783 V, met               | reg, schematic           |
+| VOUT average at every corner (function)          | 1.75 to 1.85 V | no regulation at ss_cold   | reg, schematic           |
+| Start-up to 1.62 V, range H (startup_t90)        | 60 us          | 27.8 us at tt; none ss_cold| startup, schematic       |
+| Open loop, 2 uA (open_loop_vout)                 | 1.85 V         | 1.52 V at tt               | openloop, schematic      |
+| Regulated maximum, range H (reg_h_max)           | 1.90 V         | 1.986 V at ff_hot 0.40 V   | reg, schematic           |
+| EN low, VIN current (off_iin)                    | 50 nA          | 0.167 nA, met              | off, schematic           |
+| Idle input power (idle_pin)                      | 8 uW           | 7.24 uW, met               | reg, schematic           |
+| Comparator start-up, TAP forced (comp_startup)   | 1.50 V         | 1.368 V, met               | compstart, schematic     |
+| First stop through the divider (comp_startup_trip)| 1.75 to 1.85 V| 1.936 V at 1 V/us          | compstart, schematic     |
+| Ring frequency, tt, VIN 0.30 V                   | 5 MHz budget   | 1.72 MHz                   | ring, schematic          |
+
+This first cut does its job at the typical corner only. The ring runs on 6 pF ring capacitors and
+a forward body bias and does not start at ss_cold, and the comparator is far slower than its
+stop-latency budget, so most regulation rows are open.
 
 ## 4. Running it
 
