@@ -71,47 +71,119 @@ scratch runs made while designing, at the corner given, and were not kept.
 
 2.1 Weak lvt NMOS at low gate drive
    At L 0.35 um the nfet_01v8_lvt carries 1.7 nA/um at Vgs 0.30 V, about 200
-   times less than the pfet_01v8_lvt at the same drive. Every pull-down of the
-   first ring cell (D1, Mn1, the bottom-plate inverters) relies on a gate
-   swing of 2 VIN or more, so with the phases short of full swing the NMOS
-   starve and the ring dies. Open: see 2.6.
+   times less than the pfet_01v8_lvt at the same drive. Every pull-down of
+   the cell (D1, Mn1, the bottom-plate inverters) needs a gate swing of 2 VIN
+   or more, so with the phases short of full swing the NMOS starve and the
+   ring dies. Partly fixed by 2.6 and 2.8. Open at ss_cold, where the ring
+   does not start.
 
 2.2 N_bn kicked up at power-up
    VIN_A rising lifts every Cbn bottom plate and pushes N_bn to about +VIN,
-   where Mn1 with VIN on its gate cannot pull it back. A reset nfet on N_bn,
-   gated by the complement of RUN, holds it at ground while the ring is held.
+   where Mn1 with VIN on its gate cannot pull it back. An nfet on each N_bn,
+   gated by RUNB, holds it at ground while the ring is held, and
+   cross-coupled pfet clamps pull each N_bn pair down while running.
 
 2.3 Charge injection from hold devices
    Series cut devices in D1, gated by RUN, injected their gate charge into the
    floating N_bn and bottom-plate pair at release and lifted both by 0.3 V.
    The hold forces the outputs instead and uses no series device.
 
-2.4 Common mode with a weak keeper
-   A keeper of 0.42 um at L 1 um let the ring drift into the in-phase mode
-   within five cycles, because rising (pfet) edges led falling (nfet) edges.
-   The keeper nfet is stronger than its pfet.
+2.4 Ring drifting into common mode
+   With keepers of 0.42/1, 2/4 and 4/8 um the two halves of the ring drifted
+   into phase, because rising (pfet) edges led falling (nfet) edges and the
+   boost collapsed. The keeper is 6/12 um.
 
 2.5 Well diode slowing the simulation
    The kit's pw2dn diode model carries a series resistance of 900 pohm and
-   made transients twenty times slower. The p-well bias is read from N_bp and
-   N_bn instead, and only the DNW-to-substrate diode is modelled.
+   made transients twenty times slower. The p-well bias is read from the
+   terminal voltages instead, and only the DNW-to-substrate diode is
+   modelled.
 
-2.6 Charge sharing on the phases (open)
+2.6 Pump charge on the ring rails
+   With D1 and D2 on one pair of bootstrap capacitors, an empty pump pulled
+   every clock back to about VIN swing and the ring stopped. Each half now
+   holds a ring tripler for D1 and a separate drive tripler for D2, so the
+   pump charge never reaches the ring rails.
+
+2.7 Charge sharing on the phases
    The high level of a phase is about (2 VIN Cb - VIN Cload) / (Cb + Cload).
-   With Cb 3 pF and about 0.7 pF of gate on each phase (next cell, bank B,
-   bottom-plate inverters), the swing settles well short of 3 VIN, which
-   starves the NMOS of 2.1. A kick from the RUN edges through small MIM
-   capacitors on N_bp and N_bn starts the ring, but the boosted swing decays
-   within a few cycles at these sizes.
+   With 3 pF ring capacitors and about 0.5 pF of gate on each phase, every
+   sizing tried decayed within ten cycles. The ring capacitors are 6 pF.
 
-2.7 Bank B floating with VIN_B off
+2.8 Bottom plate stopping above ground
+   The nfet pull-down of the ring bottom plate sees only the phase high level
+   and stopped the plate at 0.12 to 0.17 V. The bottom-plate inverters are
+   wider and forward-biased by VIN (p-well on VIN_A, n-well on GND). Open:
+   that bias is at the 0.3 V limit at VIN 0.30 V and over it at 0.40 V.
+
+2.9 Kick start and hold entry
+   Without a kick the ring ran a few boosted edges after release and then
+   decayed. MIM capacitors from RUN and RUNB to the ring rails kick them at
+   release. Open: at hold entry the same capacitors pull N_bp to -0.08 V and
+   lift N_bn to +0.28 V for a few hundred ns.
+
+2.10 Bank B floating with VIN_B off
    With S_B open, bank B is driven by the ring phases through its pfets and
    VIN_B floats to 0.17 V. Open.
 
-3. Benches
+3. Pump stage
+=============
+
+3.1 P-well above its DNW at start-up
+   With the DNW tied to hi, the p-well (lo) sat 0.68 to 0.70 V above it for
+   about 0.3 us after the clocks started. Two cross-coupled pfets keep the
+   DNW at the higher of lo and hi, and 2 pF from hi to ground keeps hi from
+   going 0.40 V below ground. Open: 0.36 V at ss_cold, VIN 0.40 V, with the
+   clocks held at full swing before RUN.
+
+4. Control block
+================
+
+4.1 RUN spike at EN rising
+   An inverter chain lagged its own supply, and RUN spiked to 1.6 V when EN
+   rose. One inverting stage replaced the chain.
+
+4.2 Floating stack node below ground
+   A floating pfet stack node was pulled 0.7 V below ground when EN fell,
+   which put 2.17 V across a device. The stack was removed, and so was a
+   23 fF glitch capacitor that pushed another node to -0.2 V.
+
+4.3 EN kicked by RANGE
+   Switching RANGE while running kicked EN to 2.08 V through the switch
+   channels. S_B is two series switches with the RANGE half on the VIN side
+   and 150 kohm in the RANGE gate path.
+
+4.4 RUN too high for the ring
+   RUN at the EN level would put up to 2.38 V between a hold gate and a phase
+   at -0.40 V. RUN and RUNB run on a rail one threshold below EN, and a first
+   rail of two stacked diodes (EN / 2, 0.61 V at ss_cold) was too low and slow
+   for the hold devices, so one diode and a long bleeder set it.
+
+4.5 Delay discharge device forward-biased (open)
+   The pfet that empties the RUN delay capacitor into EN when EN falls has its
+   n-well on EN, and `make oneoff-r3` shows its junction 1.05 V forward at
+   that moment.
+
+5. Benches
 ==========
 
-3.1 First stop taken at time zero
+5.1 First stop taken at time zero
    The compstart bench first took a rising stop where stop crossed half of its
-   own supply, which both sides meet at zero at the first time step. The
-   crossing now needs stop 20 mV above half its supply.
+   own supply, which both sides meet at zero at the first time step, and then
+   took the leakage level of an unpowered comparator (stop at 48 mV with VOUT
+   at 50 mV, ff_hot) as a stop. A stop now needs stop above half its supply
+   and above 0.5 V, where the control block's stop input acts.
+
+5.2 Start-up time lost with its run
+   The startup deck computed t90 in ngspice, so a run that never reached
+   1.62 V (VIN 0.20 V) failed as a whole and lost vout_end as well. The time
+   is taken by the measurement script, which prints no t90_us in that case.
+
+5.3 Reverse charge counted as a step count
+   ngspice's pos() returns 1 for a positive value, so the first reverse-charge
+   sum integrated a count of devices. The sum takes (i + |i|) / 2 instead.
+
+5.4 Stop glitch counted as a hysteresis cycle
+   While VOUT is still low the unpowered comparator lets stop rise to about
+   0.3 V, which the reg measurement took as the first stop. Edges count only
+   with VOUT above 1.0 V.
