@@ -41,7 +41,7 @@ test: netlists
 	$(PYTHON) -m pytest -q tests
 
 sim: netlists
-	signoff sim $(CONFIG) reg --corner tt --at vdd=0.30 --at iload=1e-6 --at range=1
+	signoff sim $(CONFIG) reg --corner tt --at vdd=0.30 --at iload=1e-6 --at range=1 --samples 0
 
 signoff: netlists
 	signoff run $(CONFIG)
