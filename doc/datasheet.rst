@@ -109,7 +109,12 @@ idle_pin            <= 8 uW              7.24 uW (tt, range L)        met
 comp_startup        <= 1.50 V            1.368 V (ss_cold)            met
 comp_startup_trip   1.75 to 1.85 V       1.936 V (tt, 1 V/us)         open
 model_vout          <= 5 %               model not built              open
+reenable_max        <= 1.90 V            1.916 V (ff_hot, 0.40 V)     open
 ==================  ===================  ===========================  ========
+
+The last row, reenable_max, is the project's own: after regulation, EN is
+low for 20 us and high again with VOUT still charged, and VOUT must stay at
+or under 1.90 V.
 
 The reported rows, which gate nothing, are given below.
 
@@ -129,8 +134,10 @@ output_noise       37.6 uV rms at tt, 73.5 uV at ff_hot, an estimate from
 
 Other figures from the same run at tt and VIN 0.30 V: the ring runs at
 1.72 MHz, open loop at 2 uA draws 44 uA from VIN, and with EN low and VOUT
-held at 1.80 V the pump leaks 274 nA back from VOUT, against a goal of
-20 nA.
+held at 1.80 V the operating point draws 274 nA from VOUT at tt, against a
+goal of 20 nA. In the reenable bench at ff_hot, VOUT falls from 1.8 to
+1.18 V in 20 us with EN low, which is about 600 nA, most of it back through
+the pump.
 
 Open loop (VREF 1.0 V) is a test condition only. It puts up to 2.00 V on
 VOUT at ff_hot with 2 uA, and more with less load, on blocks rated for

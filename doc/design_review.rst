@@ -142,10 +142,13 @@ The findings and their state are listed below.
      - serious
      - en port on runt_comp and runt_div, start-up on en rising as well as on
        VOUT's ramp; RUN follows EN after about 1 us.
-     - block runs while designing (stop valid 37 to 79 ns after en rises
-       with VOUT at 1.85 V, RUN 0.80 to 1.22 us after EN)
-     - Fixed at block level. No whole-circuit bench toggles EN high, low and
-       high yet, so the highest VOUT of that sequence is not measured.
+     - the project's own row reenable_max (reenable bench: start-up, EN low
+       from 30 to 50 us, highest VOUT from 50 to 70 us, VIN 0.40 V, range H)
+     - Open. The comparator restarts on en (block runs showed stop valid 37
+       to 79 ns after en with VOUT at 1.85 V), and VOUT peaks at 1.901 V at
+       tt and 1.916 V at ff_hot, over 1.90 V from the same stop latency as R1.
+       At ff_hot VOUT also leaks from 1.8 to 1.18 V back through the pump in
+       the 20 us off.
    * - S2
      - The first overshoot after enable at VIN 0.40 V is excluded from every
        row.
@@ -161,5 +164,6 @@ The findings and their state are listed below.
      - Suggested: stop freezes each cell, and only EN low forces the start
        state.
      - rows reg_h_max, reg_mc_max
-     - Not fixed. RUN low still forces every cell, and RUNB is the
-       complement of the same RUN, so a freeze needs a third control line.
+     - Not fixed, and on the open list. RUN low still forces every cell, and
+       RUNB is the complement of the same RUN, so a freeze needs a third
+       control line.

@@ -1,0 +1,36 @@
+* reenable: EN high again with VOUT still charged
+* ----------------------------------------------------------------------------
+* reenable.sp  highest VOUT after EN returns with VOUT at 1.80 V
+* ----------------------------------------------------------------------------
+
+* The circuit starts up and regulates, EN falls at 30 us for 20 us while the
+* charged VOUT holds, and EN rises again at 50 us. The comparator and divider
+* start again from zero bias then, and must stop the ring before VOUT passes
+* 1.90 V. Only the second enable is measured.
+
+.include $ROOT/spice/runt_core.spice
+.include $ROOT/spice/runt_top.spice
+
+* pins
+vsrc  src   0 {vdd}
+rsrc  src   vin 10
+ven   en_s  0 pwl(0 0 1u 0 1.001u {ven} 30u {ven} 30.001u 0 50u 0 50.001u {ven})
+ren   en_s  en 1k
+vrng  rng_s 0 {range*ven}
+rrng  rng_s range 1k
+vref  ref_s 0 {vref}
+rref  ref_s vref 1k
+xdut  vin vout en range vref 0 runt_top
+
+* load, a current sink that saturates below 0.1 V
+vload vout sink 0
+bload sink 0 i={iload}*(1-exp(-v(sink)/0.02))
+
+.control
+set num_threads=1
+save v(vout) v(xdut.run)
+tran 2n 70u 0 10n uic
+meas tran vout_off find v(vout) at=50u
+meas tran vout_max max v(vout) from=50u to=70u
+.endc
+.end
