@@ -4,9 +4,10 @@
 * ----------------------------------------------------------------------------
 
 * ngspice has no periodic noise analysis, so this is an estimate. The ring
-* is held (TAP above VREF), and the pump is replaced by its averaged output
-* resistance in regulation, 100 kohm from a 1.80 V source. The figure is the
-* noise of that network with the IP's divider, comparator input and C_OUT.
+* is held (VREF below TAP), and a 1.80 V bench source through 100 kohm at
+* the VOUT pin sets the operating point, about the pump's averaged output
+* resistance in regulation. The figure is the noise at VOUT of that fixture
+* with the whole IP held in place, C_OUT, divider and comparator included.
 
 .include $ROOT/spice/runt_core.spice
 .include $ROOT/spice/runt_top.spice

@@ -128,8 +128,8 @@ reverse_charge     9.9 pC per ring cycle (tt), summed over 36 precharge
                    ss_cold
 core_area          not drawn yet
 output_noise       37.6 uV rms at tt, 73.5 uV at ff_hot, an estimate from
-                   .noise with the ring held and the pump replaced by
-                   100 kohm (ngspice has no periodic noise analysis)
+                   .noise with the ring held and VOUT biased from the bench
+                   through 100 kohm (ngspice has no periodic noise analysis)
 =================  ==========================================================
 
 Other figures from the same run at tt and VIN 0.30 V: the ring runs at

@@ -397,10 +397,10 @@ C {lab_pin.sym} 720 480 0 1 {name=l256 lab=rbn_n}
 T {keeper 6/12 um: locks the two single-ended rings in anti-phase.
 At 0.42/1 and 2/4 um they drifted together and the boost was lost
 hold 1/1 um: Out+ high, Out- low while run is low} 300 550 0 0 0.2 0.2 {}
-C {capa.sym} 900 360 0 0 {name=CW_RUN m=1 value=2f footprint=1206 device="parasitic estimate" lvs_ignore=open}
+C {capa.sym} 900 360 0 0 {name=CW_RUN m=1 value=43.0f footprint=1206 device="parasitic estimate" lvs_ignore=open}
 C {lab_pin.sym} 900 330 0 0 {name=l257 lab=run}
 C {lab_pin.sym} 900 390 0 0 {name=l258 lab=gnd}
-C {capa.sym} 960 360 0 0 {name=CW_RUNB m=1 value=2f footprint=1206 device="parasitic estimate" lvs_ignore=open}
+C {capa.sym} 960 360 0 0 {name=CW_RUNB m=1 value=43.0f footprint=1206 device="parasitic estimate" lvs_ignore=open}
 C {lab_pin.sym} 960 330 0 0 {name=l259 lab=runb}
 C {lab_pin.sym} 960 390 0 0 {name=l260 lab=gnd}
 T {Written by tools/schgen/ring/ring_cells.py. Change the script, then rerun make schematics.} 40 -1500 0 0 0.2 0.2 {}

@@ -198,8 +198,10 @@ def btro():
     sh.text(f"keeper {W['kp']:g}/{W['kn']:g} um: locks the two single-ended rings in anti-phase.\n"
             "At 0.42/1 and 2/4 um they drifted together and the boost was lost\n"
             f"hold {W['hp']:g}/{W['hn']:g} um: Out+ high, Out- low while run is low", 300, y + 150)
-    sh.capa("CW_RUN", 900, y - 40, "2f", "run")
-    sh.capa("CW_RUNB", 960, y - 40, "2f", "runb")
+    # the kick caps have their met3 plates on run and runb, two on each line
+    kick_plates = 12.4e-3 * SIDE["kick"] ** 2 + 41e-3 * 4 * SIDE["kick"]
+    sh.capa("CW_RUN", 900, y - 40, f"{2 + 2 * kick_plates:.1f}f", "run")
+    sh.capa("CW_RUNB", 960, y - 40, f"{2 + 2 * kick_plates:.1f}f", "runb")
     sh.save(f"{OUT}/runt_btro_cell.sch")
 
 
