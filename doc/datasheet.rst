@@ -93,23 +93,23 @@ Row                 Limit                Worst figure                 Status
 ==================  ===================  ===========================  ========
 function_tt         1.75 to 1.85 V       1.783 V (tt)                 met
 function            1.75 to 1.85 V       no regulation at ss_cold     open
-open_loop_vout      >= 1.85 V            0.06 V ss_cold, 1.52 V tt    open
+open_loop_vout      >= 1.85 V            0.04 V ss_cold, 1.52 V tt    open
 pce_range_l         >= 15 %              3.1 % ff_hot, none at tt     open
 startup_t90         <= 60 us             27.8 us tt, ss_cold none     open
-reg_h_min           >= 1.70 V            1.640 V (ff_hot, 2 uA)       open
+reg_h_min           >= 1.70 V            1.643 V (ff_hot, 2 uA)       open
 reg_h_max           <= 1.90 V            1.986 V (ff_hot, 0.40 V)     open
 reg_h25_min/max     1.70 to 1.90 V       no regulation at 0.25 V      open
 reg_l_min           >= 1.70 V            1.679 V (ff_hot, 0.30 V)     open
 reg_l_max           <= 1.90 V            1.951 V (ff_hot, 0.40 V)     open
-reg_mc_max          <= 1.90 V            1.969 V (sample 10)          open
+reg_mc_max          <= 1.90 V            1.964 V (sample 10)          open
 reg_mc_min_030      >= 1.70 V            no regulation at 2 uA        open
 reg_mc_min_025      >= 1.70 V            no regulation at 0.25 V      open
 off_iin             <= 50 nA             0.167 nA (ff_hot, 0.40 V)    met
-idle_pin            <= 8 uW              7.24 uW (tt, range L)        met
-comp_startup        <= 1.50 V            1.368 V (ss_cold)            met
+idle_pin            <= 8 uW              7.44 uW (tt, range L)        met
+comp_startup        <= 1.50 V            1.367 V (ss_cold)            met
 comp_startup_trip   1.75 to 1.85 V       1.936 V (tt, 1 V/us)         open
 model_vout          <= 5 %               model not built              open
-reenable_max        <= 1.90 V            1.916 V (ff_hot, 0.40 V)     open
+reenable_max        <= 1.90 V            1.915 V (ff_hot, 0.40 V)     open
 ==================  ===================  ===========================  ========
 
 The last row, reenable_max, is the project's own: after regulation, EN is
@@ -139,7 +139,7 @@ goal of 20 nA. In the reenable bench at ff_hot, VOUT falls from 1.8 to
 1.18 V in 20 us with EN low, which is about 600 nA, most of it back through
 the pump.
 
-Open loop (VREF 1.0 V) is a test condition only. It puts up to 2.00 V on
+Open loop (VREF 1.0 V) is a test condition only. It puts up to 1.99 V on
 VOUT at ff_hot with 2 uA, and more with less load, on blocks rated for
 1.98 V between terminals.
 

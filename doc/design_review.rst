@@ -42,7 +42,7 @@ The findings and their state are listed below.
      - rows reg_h_max, reg_l_max, reg_mc_max (maximum over the whole run
        from EN rising, see S2)
      - Open. The comparator takes 140 to 250 ns from TAP crossing to stop,
-       and VOUT reaches 1.986 V at ff_hot 0.40 V and 1.969 V in the worst
+       and VOUT reaches 1.986 V at ff_hot 0.40 V and 1.964 V in the worst
        mismatch sample at tt 0.40 V. The one-off edge count after the TAP
        crossing was not run.
    * - R2
@@ -67,7 +67,7 @@ The findings and their state are listed below.
      - reg rows; `make oneoff-r3` (VIN 0.40 V, start-up, two RUN holds, EN
        low; 1.98 V between terminals, 0.3 V forward)
      - Fails. Of 328 devices, the comparator's output stage sees up to
-       2.18 V when VOUT overshoots to 1.95 V, the control block's delay
+       2.17 V when VOUT overshoots to 1.95 V, the control block's delay
        discharge pfet forward-biases its n-well by 1.05 V when EN falls, and
        pump and ring-inverter source and drain junctions reach 0.5 to 0.72 V
        forward during transfers. The ring inverters' forward body bias equals
@@ -88,7 +88,7 @@ The findings and their state are listed below.
        latency of 450 ns.
      - rows reg_h_min, reg_mc_min_030
      - Open. The comparator restarts in 550 to 950 ns (block runs while
-       designing), VOUT falls to 1.640 V at ff_hot 0.30 V 2 uA, and tt at
+       designing), VOUT falls to 1.643 V at ff_hot 0.30 V 2 uA, and tt at
        2 uA does not regulate.
    * - R6
      - A start-up bench with TAP forced high cannot see a false stop.
@@ -96,7 +96,7 @@ The findings and their state are listed below.
      - compstart from zero bias with two passes, through the real divider
        and with TAP forced, at 1 V/us and 1 mV/us.
      - rows comp_startup, comp_startup_trip
-     - comp_startup met (worst 1.368 V at ss_cold). comp_startup_trip missed
+     - comp_startup met (worst 1.367 V at ss_cold). comp_startup_trip missed
        on the 1 V/us ramp (1.936 V at tt) from the comparator latency; the
        1 mV/us ramp gives 1.792 to 1.799 V and no early stop.
    * - m1
@@ -105,7 +105,7 @@ The findings and their state are listed below.
      - A test-only condition, stated in the datasheet with its worst device
        voltage.
      - openloop at ff_hot
-     - Open loop reaches 2.00 V at ff_hot with 2 uA in this design. The worst
+     - Open loop reaches 1.99 V at ff_hot with 2 uA in this design. The worst
        device voltage of that run was not extracted.
    * - m2
      - A load resistor is undefined at zero load and draws 1.89 uA at 1.70 V.
@@ -145,8 +145,8 @@ The findings and their state are listed below.
      - the project's own row reenable_max (reenable bench: start-up, EN low
        from 30 to 50 us, highest VOUT from 50 to 70 us, VIN 0.40 V, range H)
      - Open. The comparator restarts on en (block runs showed stop valid 37
-       to 79 ns after en with VOUT at 1.85 V), and VOUT peaks at 1.901 V at
-       tt and 1.916 V at ff_hot, over 1.90 V from the same stop latency as R1.
+       to 79 ns after en with VOUT at 1.85 V), and VOUT peaks at 1.900 V at
+       tt and 1.915 V at ff_hot, over 1.90 V from the same stop latency as R1.
        At ff_hot VOUT also leaks from 1.8 to 1.18 V back through the pump in
        the 20 us off.
    * - S2

@@ -187,3 +187,11 @@ scratch runs made while designing, at the corner given, and were not kept.
    While VOUT is still low the unpowered comparator lets stop rise to about
    0.3 V, which the reg measurement took as the first stop. Edges count only
    with VOUT above 1.0 V.
+
+5.5 Transient stopped at tt, VIN 0.40 V, 1 uA (open)
+   After the kick-cap plates were added to the RUN and RUNB wire loads, this
+   reg run stops at 47 us with "timestep too small" at VIN_A. A rerun of the
+   same deck with Gear integration finishes, but its regulation figures
+   differ from the trapezoidal runs by up to 50 mV (vout_min 1.689 V against
+   1.739 V before the change), so the integration method was left unchanged
+   until the ring's stiff rails are understood.

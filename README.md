@@ -57,8 +57,8 @@ row that is still open with its reason.
 | Open loop, 2 uA (open_loop_vout)                 | 1.85 V         | 1.52 V at tt               | openloop, schematic      |
 | Regulated maximum, range H (reg_h_max)           | 1.90 V         | 1.986 V at ff_hot 0.40 V   | reg, schematic           |
 | EN low, VIN current (off_iin)                    | 50 nA          | 0.167 nA, met              | off, schematic           |
-| Idle input power (idle_pin)                      | 8 uW           | 7.24 uW, met               | reg, schematic           |
-| Comparator start-up, TAP forced (comp_startup)   | 1.50 V         | 1.368 V, met               | compstart, schematic     |
+| Idle input power (idle_pin)                      | 8 uW           | 7.44 uW, met               | reg, schematic           |
+| Comparator start-up, TAP forced (comp_startup)   | 1.50 V         | 1.367 V, met               | compstart, schematic     |
 | First stop through the divider (comp_startup_trip)| 1.75 to 1.85 V| 1.936 V at 1 V/us          | compstart, schematic     |
 | Ring frequency, tt, VIN 0.30 V                   | 5 MHz budget   | 1.72 MHz                   | ring, schematic          |
 
