@@ -191,7 +191,7 @@ scratch runs made while designing, at the corner given, and were not kept.
 5.5 Transient stopped at tt, VIN 0.40 V, 1 uA (open)
    After the kick-cap plates were added to the RUN and RUNB wire loads, this
    reg run stops at 47 us with "timestep too small" at VIN_A. A rerun of the
-   same deck with Gear integration finishes, but its regulation figures
-   differ from the trapezoidal runs by up to 50 mV (vout_min 1.689 V against
-   1.739 V before the change), so the integration method was left unchanged
-   until the ring's stiff rails are understood.
+   same deck with Gear integration finishes with vout_min 1.689 V, where the
+   trapezoidal run before that change gave 1.739 V. The two differences
+   (wire load and method) were not separated, so the integration method was
+   left unchanged until the ring's stiff rails are understood.
