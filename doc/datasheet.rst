@@ -75,7 +75,7 @@ runt_bankb_cell    18         12.0      bank B drive triplers
 runt_pump_stage    6          8.0       cross-coupled stage, DNW selector
 runt_comp          44         0.05      comparator, start-up, supply mask
 runt_div           1          4.2       1/3 divider with speed-up caps
-runt_ctrl          21         3.6       power gates, RUN delay, logic rail
+runt_ctrl          25         3.6       power gates, RUN delay, logic rail
 runt_core          -          220.6     3 ring, 3 bank B, 6 pump stages
 =================  =========  ========  =====================================
 
