@@ -14,7 +14,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 # xschem needs its own folder under HOME, which CI leaves empty
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists sim test signoff clean oneoff-r2 oneoff-r3 schematics
+.PHONY: all netlists sim test signoff clean oneoff-r2 oneoff-r3 oneoff-enpulse oneoff-dcstart
 
 all: netlists
 
@@ -51,10 +51,18 @@ signoff: netlists
 ONEOFF := benches/oneoff.toml
 
 oneoff-r2: netlists
-	signoff sim $(ONEOFF) r2 --corner tt
+	for corner in tt ss_cold ff_hot; do signoff sim $(ONEOFF) r2 --corner $$corner || exit 1; done
+
+oneoff-enpulse: netlists
+	for bench in enpulse_0u2 enpulse_2u enpulse_20u; do \
+	  for corner in tt ss_cold; do signoff sim $(ONEOFF) $$bench --corner $$corner || exit 1; done; done
+
+oneoff-dcstart: netlists
+	for corner in tt ss_cold; do signoff sim $(ONEOFF) dcstart --corner $$corner || exit 1; done
 
 oneoff-r3: netlists build/oneoff/r3_stress.sp
-	signoff sim $(ONEOFF) r3 --corner tt
+	signoff sim $(ONEOFF) r3 --corner ff_hot --at vdd=0.40
+	signoff sim $(ONEOFF) r3 --corner ss_cold --at vdd=0.25
 
 build/oneoff/r3_stress.sp: benches/oneoff/r3_stress.sp benches/devvolt.py $(NETLISTS) spice/runt_core.spice spice/runt_top.spice
 	mkdir -p build/oneoff
@@ -63,11 +71,3 @@ build/oneoff/r3_stress.sp: benches/oneoff/r3_stress.sp benches/devvolt.py $(NETL
 	  $(NETLISTS) spice/runt_core.spice spice/runt_top.spice > build/oneoff/r3_checks.ctl
 	cat benches/oneoff/r3_stress.sp build/oneoff/r3_checks.ctl > $@
 	printf '.endc\n.end\n' >> $@
-
-# ---- leaf schematics, rewritten from their scripts ----
-
-schematics:
-	cd tools/schgen/comp && $(PYTHON) runt_comp.py ../../../xschem/runt_comp.sch
-	cd tools/schgen/comp && $(PYTHON) runt_div.py 24.4 38.7 8000 8 ../../../xschem/runt_div.sch
-	cd tools/schgen/ctrl && $(PYTHON) runt_ctrl.py 2 1.5 ../../../xschem/runt_ctrl.sch
-	cd tools/schgen/ring && $(PYTHON) ring_cells.py ../../../xschem $$(cat sizes.txt)

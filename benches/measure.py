@@ -4,12 +4,12 @@
 # ----------------------------------------------------------------------------
 """Reads the table that a bench wrote with wrdata and prints 'name = value'.
 
-    python3 benches/measure.py reg      [FILE]
-    python3 benches/measure.py openloop [FILE]
-    python3 benches/measure.py startup  [FILE]
+    python3 benches/measure.py MODE LENGTH [FILE]
 
-FILE defaults to $SIGNOFF_DIR/<mode>.dat. A missing, garbled or short table
-exits non-zero, so the run fails rather than reporting a figure.
+MODE is reg, openloop, startup, ring or reenable, LENGTH the simulated
+length that the deck asked for (100u, 2e-4), and FILE defaults to
+$SIGNOFF_DIR/<mode>.dat. A missing, garbled or short table, or a run that
+ended before LENGTH, exits non-zero, so the run prints no figure.
 """
 
 import os
@@ -48,11 +48,10 @@ def load_table(path, columns):
 
     data = np.array(rows)
     names = [name.lower() for name in header]
-    table = {}
     for column in columns:
         if column not in names:
             raise MeasureError(f"{path}: column {column} missing (have {' '.join(names)})")
-        table[column] = data[:, names.index(column)]
+    table = {name: data[:, index] for index, name in enumerate(names)}
 
     time = table[columns[0]]
     if len(time) < 3 or np.any(np.diff(time) < 0):
@@ -96,6 +95,7 @@ def window_extreme(time, signal, start, stop, pick):
 
 MIN_CYCLES = 3
 REGULATING_V = 1.0
+PINS = ("in", "en", "range", "ref")
 
 
 def measure_reg(table, enable_time=1e-6):
@@ -105,6 +105,8 @@ def measure_reg(table, enable_time=1e-6):
     averages use the cycles after it. The maximum covers the whole run from
     EN rising, first overshoot included. An edge counts only with VOUT above
     1.0 V: while VOUT is still low the unpowered comparator can glitch stop.
+    Input power counts every pin that delivers it (VIN, EN, RANGE, VREF);
+    a pin that takes power back counts as zero.
     """
     time = table["time"]
     vout = table["vout"]
@@ -116,10 +118,13 @@ def measure_reg(table, enable_time=1e-6):
                            f"{MIN_CYCLES} needed")
 
     start, stop = settled[0], settled[-1]
-    input_power = window_mean(time, table["vin"] * table["iin"], start, stop)
+    input_power = 0.0
+    for pin in PINS:
+        power = window_mean(time, table["v" + pin] * table["i" + pin], start, stop)
+        input_power += max(power, 0.0)
     output_power = window_mean(time, vout * table["iload"], start, stop)
-    if input_power <= 0:
-        raise MeasureError("input power is not positive")
+    if window_mean(time, table["vin"] * table["iin"], start, stop) <= 0:
+        raise MeasureError("VIN delivers no power")
 
     return {
         "vout_avg": window_mean(time, vout, start, stop),
@@ -127,6 +132,7 @@ def measure_reg(table, enable_time=1e-6):
         "vout_max": window_extreme(time, vout, enable_time, time[-1], np.max),
         "pce_pct": 100.0 * output_power / input_power,
         "pin_uw": 1e6 * input_power,
+        "ien_na": 1e9 * window_mean(time, np.abs(table["ien"]), start, stop),
         "cycles": len(settled) - 1,
     }
 
@@ -136,13 +142,14 @@ def measure_reg(table, enable_time=1e-6):
 # ----------------------------------------------------------------------------
 
 RING_CYCLES = 20
+DRIFT_MV = 5.0
 
 
 def measure_openloop(table):
     """Averages over the last whole ring cycles, counted on one phase pair.
 
-    vout_drift_mv is the change of that average from the window before, so
-    a run that has not settled says so.
+    The change of that average from the window before must stay within
+    DRIFT_MV, or the run has not settled and gives no figure.
     """
     time = table["time"]
     edges = rising_crossings(time, table["phase"], 0.0)
@@ -150,11 +157,16 @@ def measure_openloop(table):
         raise MeasureError(f"{max(len(edges) - 1, 0)} whole ring cycles, {RING_CYCLES} needed")
 
     start, stop = edges[-RING_CYCLES - 1], edges[-1]
-    before = edges[-2 * RING_CYCLES - 1] if len(edges) > 2 * RING_CYCLES else edges[0]
+    if len(edges) < 2 * RING_CYCLES + 1:
+        raise MeasureError(f"{len(edges) - 1} whole ring cycles, {2 * RING_CYCLES} needed to judge drift")
+    before = edges[-2 * RING_CYCLES - 1]
+    vout = window_mean(time, table["vout"], start, stop)
+    drift = 1e3 * (vout - window_mean(time, table["vout"], before, start))
+    if abs(drift) > DRIFT_MV:
+        raise MeasureError(f"VOUT moved {drift:.1f} mV between the last two windows, not settled")
     return {
-        "vout": window_mean(time, table["vout"], start, stop),
-        "vout_drift_mv": 1e3 * (window_mean(time, table["vout"], start, stop)
-                                - window_mean(time, table["vout"], before, start)),
+        "vout": vout,
+        "vout_drift_mv": drift,
         "iin_ua": 1e6 * window_mean(time, table["iin"], start, stop),
         "fosc_mhz": 1e-6 * RING_CYCLES / (stop - start),
     }
@@ -184,29 +196,162 @@ def measure_startup(table, enable_time=1e-6):
 
 
 # ----------------------------------------------------------------------------
+# Ring bench
+# ----------------------------------------------------------------------------
+
+def interval_ends(time, signal, level, start, stop, above):
+    """Lowest value of each whole interval in [start, stop] that signal
+    spends above (or below) level. For a node that settles downwards at the
+    end of its edge, that is what the edge left."""
+    inside = (time >= start) & (time <= stop)
+    side = (signal > level) if above else (signal < level)
+    values, first = [], None
+    for index in np.nonzero(inside)[0]:
+        if side[index] and first is None:
+            first = index
+        elif not side[index] and first is not None:
+            if first > 0 and not side[first - 1]:
+                segment = signal[first:index]
+                values.append(segment.min())
+            first = None
+    return np.array(values)
+
+
+def measure_ring(table):
+    """Ring figures over the last RING_CYCLES whole cycles of P3.
+
+    swing_vin is half the peak-to-peak of P3+ - P3-, over VIN_A (3 for an
+    ideal tripler). residue_mv is the worst level left at the end of an edge
+    by the bottom plate (low phase, should reach 0) or by N_bn (precharge,
+    should return to 0). packet_mv is the largest rise of VOUT from its
+    lowest point near an edge of a last-stage pump clock to its highest
+    within a quarter period after it. qrev_fc is the
+    charge per cycle that flows through the precharge switches against
+    their precharge direction: each switch column pair holds the channel
+    current magnitude (_i) and the voltage that is positive when the
+    current flows backwards (_d).
+    """
+    time = table["time"]
+    edges = rising_crossings(time, table["p3p"] - table["p3n"], 0.0)
+    if len(edges) < RING_CYCLES + 1:
+        raise MeasureError(f"{max(len(edges) - 1, 0)} whole ring cycles, {RING_CYCLES} needed")
+    start, stop = edges[-RING_CYCLES - 1], edges[-1]
+    period = (stop - start) / RING_CYCLES
+    vin = window_mean(time, table["vina"], start, stop)
+    if vin <= 0:
+        raise MeasureError("VIN_A is not positive")
+
+    inside = (time >= start) & (time <= stop)
+    difference = (table["p3p"] - table["p3n"])[inside]
+    swing = (difference.max() - difference.min()) / 2 / vin
+
+    bottom = interval_ends(time, table["bot"], vin / 2, start, stop, above=False)
+    rail = interval_ends(time, table["nbn"], -vin / 2, start, stop, above=True)
+    if len(bottom) < RING_CYCLES // 2 or len(rail) < RING_CYCLES // 2:
+        raise MeasureError("bottom plate or N_bn does not switch in every cycle")
+    residue = max(np.abs(bottom).max(), np.abs(rail).max())
+
+    packet = 0.0
+    for clock in ("a", "b"):
+        line = table[f"c{clock}3p"] - table[f"c{clock}3n"]
+        for edge in np.concatenate((rising_crossings(time, line, 0.0), rising_crossings(time, -line, 0.0))):
+            if start + period / 12 <= edge <= stop - period / 4:
+                low = window_extreme(time, table["vout"], edge - period / 12, edge + period / 4, np.min)
+                high = window_extreme(time, table["vout"], edge, edge + period / 4, np.max)
+                packet = max(packet, high - low)
+
+    switches = sorted(name[:-2] for name in table if name.startswith("sw") and name.endswith("_i"))
+    if not switches:
+        raise MeasureError("no precharge switch columns")
+    reverse = 0.0
+    for switch in switches:
+        backward = np.where(table[switch + "_d"] > 0, table[switch + "_i"], 0.0)
+        reverse += window_mean(time, backward, start, stop) * (stop - start)
+
+    return {
+        "fosc_mhz": 1e-6 / period,
+        "swing_vin": swing,
+        "residue_mv": 1e3 * residue,
+        "packet_mv": 1e3 * packet,
+        "qrev_fc": 1e15 * reverse / RING_CYCLES,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Re-enable bench
+# ----------------------------------------------------------------------------
+
+CHARGED_V = 1.70
+
+
+def measure_reenable(table):
+    """VOUT extremes after EN rises again, only from a charged VOUT.
+
+    EN's last falling edge must find VOUT at CHARGED_V or more; the maximum
+    and minimum run from EN's next rising edge to the end.
+    """
+    time = table["time"]
+    enable = table["en"] - 0.5 * table["en"].max()
+    falls = rising_crossings(time, -enable, 0.0)
+    rises = rising_crossings(time, enable, 0.0)
+    if not len(falls):
+        raise MeasureError("EN never falls")
+    fall = falls[-1]
+    later = rises[rises > fall]
+    if not len(later):
+        raise MeasureError("EN does not rise again")
+    held = np.interp(fall, time, table["vout"])
+    if held < CHARGED_V:
+        raise MeasureError(f"VOUT is {held:.3f} V when EN falls, under {CHARGED_V} V")
+    return {
+        "vout_max": window_extreme(time, table["vout"], later[0], time[-1], np.max),
+        "vout_min": window_extreme(time, table["vout"], later[0], time[-1], np.min),
+    }
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 MODES = {
-    "reg": (["time", "vout", "stop", "vin", "iin", "iload"], measure_reg),
+    "reg": (["time", "vout", "stop", "vin", "iin", "ven", "ien", "vrange", "irange",
+             "vref", "iref", "iload"], measure_reg),
     "openloop": (["time", "vout", "phase", "iin"], measure_openloop),
     "startup": (["time", "vout"], measure_startup),
+    "ring": (["time", "p3p", "p3n", "vina", "vout", "ca3p", "ca3n", "cb3p", "cb3n", "bot", "nbn"],
+             measure_ring),
+    "reenable": (["time", "vout", "en"], measure_reenable),
 }
+
+UNITS = {"u": 1e-6, "n": 1e-9, "m": 1e-3}
+
+
+def parse_length(text):
+    try:
+        if text[-1] in UNITS:
+            return float(text[:-1]) * UNITS[text[-1]]
+        return float(text)
+    except (ValueError, IndexError):
+        raise MeasureError(f"simulated length {text!r} is not a time")
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in MODES:
-        print(f"usage: measure.py {'|'.join(MODES)} [FILE]", file=sys.stderr)
+    if len(argv) < 3 or argv[1] not in MODES:
+        print(f"usage: measure.py {'|'.join(MODES)} LENGTH [FILE]", file=sys.stderr)
         return 2
     mode = argv[1]
-    if len(argv) > 2:
-        path = argv[2]
+    if len(argv) > 3:
+        path = argv[3]
     else:
         path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{mode}.dat")
 
     columns, measure = MODES[mode]
     try:
-        figures = measure(load_table(path, columns))
+        length = parse_length(argv[2])
+        table = load_table(path, columns)
+        if table["time"][-1] < length * (1 - 1e-6):
+            raise MeasureError(f"run ended at {table['time'][-1] * 1e6:.3f} us of {length * 1e6:.3f} us")
+        figures = measure(table)
     except MeasureError as error:
         print(f"measure.py {mode}: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 * off: RUNT disabled with VOUT held at 1.80 V
 * ----------------------------------------------------------------------------
-* off.sp  VIN and VOUT leakage with EN low
+* off.sp  VIN and VOUT leakage with EN low, from a transient
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/runt_core.spice
@@ -19,13 +19,17 @@ vhold hold  0 1.80
 rhold hold  vout 1k
 xdut  vin vout en range vref 0 runt_top
 
-* The disabled circuit is a DC state, and its leakage settles over
-* milliseconds, so an operating point stands in for a long transient.
+* The transient starts from the operating point and runs long enough for
+* the held VOUT and the pump nodes behind the open switches to show their
+* steady drain. Both currents are averaged over the last 10 us.
 .control
 set num_threads=1
-op
-let iin_na = abs(i(vsrc)) * 1e9
-let iout_na = -i(vhold) * 1e9
+save v(vout) v(vin) i(vsrc) i(vhold)
+tran 10n 20u
+meas tran iin_avg avg i(vsrc) from=10u to=20u
+meas tran iout_avg avg i(vhold) from=10u to=20u
+let iin_na = abs(iin_avg) * 1e9
+let iout_na = -iout_avg * 1e9
 print iin_na
 print iout_na
 .endc

@@ -6,7 +6,8 @@
 * The circuit starts up and regulates, EN falls at 30 us for 20 us while the
 * charged VOUT holds, and EN rises again at 50 us. The comparator and divider
 * start again from zero bias then, and must stop the ring before VOUT passes
-* 1.90 V. Only the second enable is measured.
+* 1.90 V. Only the second enable is measured, and only when VOUT is at
+* 1.70 V or more as EN falls.
 
 .include $ROOT/spice/runt_core.spice
 .include $ROOT/spice/runt_top.spice
@@ -28,9 +29,11 @@ bload sink 0 i={iload}*(1-exp(-v(sink)/0.02))
 
 .control
 set num_threads=1
-save v(vout) v(xdut.run)
+save v(vout) v(en)
 tran 2n 70u 0 10n uic
-meas tran vout_off find v(vout) at=50u
-meas tran vout_max max v(vout) from=50u to=70u
+let en = v(en)
+set wr_singlescale
+set wr_vecnames
+wrdata reenable.dat vout en
 .endc
 .end

@@ -25,10 +25,16 @@ bload sink 0 i={iload}*(1-exp(-v(sink)/0.02))
 set num_threads=1
 tran 2n 100u 0 10n uic
 let iin = -i(vsrc)
+let ien = -i(ven)
+let irange = -i(vrng)
+let iref = -i(vref)
+let vrange = v(range)
+let ven = v(en)
+let vref = v(vref)
 let iload = i(vload)
 let stop = v(xdut.stop)
 set wr_singlescale
 set wr_vecnames
-wrdata reg.dat vout stop vin iin iload
+wrdata reg.dat vout stop vin iin ven ien vrange irange vref iref iload
 .endc
 .end

@@ -4,8 +4,8 @@
 
 .subckt runt_top vin vout en range vref gnd
 
-xctrl vin vina vinb vout en range stop run runb gnd runt_ctrl
-xcore vina vinb vout run runb gnd runt_core
+xctrl vin vina vinb vout vout_p en range stop hold start gnd runt_ctrl
+xcore vina vinb vout_p hold start gnd runt_core
 xcomp vout tap vref en stop gnd runt_comp
 xdiv  vout tap en gnd runt_div
 
@@ -40,6 +40,7 @@ xcin9 vin gnd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 mult=1
 * the rest are short runs between neighbouring blocks.
 cwvout vout gnd 40f
 cwvin  vin  gnd 40f
+cwvoutp vout_p gnd 10f
 cwvina vina gnd 20f
 cwvinb vinb gnd 20f
 cwtap  tap  gnd 2f

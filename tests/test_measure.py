@@ -53,7 +53,10 @@ def regulation(overshoot=0, cycles=6):
     vin = np.full_like(grid, 0.30)
     iin = np.full_like(grid, 20e-6)
     iload = np.full_like(grid, 1e-6)
-    return {"time": grid, "vout": vout, "stop": stop, "vin": vin, "iin": iin, "iload": iload}
+    return {"time": grid, "vout": vout, "stop": stop, "vin": vin, "iin": iin,
+            "ven": np.full_like(grid, 1.80), "ien": np.zeros_like(grid),
+            "vrange": np.full_like(grid, 1.80), "irange": np.zeros_like(grid),
+            "vref": np.full_like(grid, 0.60), "iref": np.zeros_like(grid), "iload": iload}
 
 
 def test_reg_known_answer():
@@ -65,6 +68,34 @@ def test_reg_known_answer():
     assert figures["pce_pct"] == pytest.approx(30.0, rel=0.01)
     assert figures["pin_uw"] == pytest.approx(6.0, rel=1e-3)
     assert figures["cycles"] == 4
+
+
+def test_reg_counts_power_of_every_pin():
+    table = regulation()
+    table["ien"] = np.full_like(table["time"], 1e-6 / 1.80)
+    table["iref"] = np.full_like(table["time"], -1e-6)
+    figures = measure.measure_reg(table)
+    # EN adds 1 uW; VREF takes power back, which counts as zero
+    assert figures["pin_uw"] == pytest.approx(7.0, rel=1e-3)
+    assert figures["pce_pct"] == pytest.approx(100 * 1.8 / 7.0, rel=1e-3)
+    assert figures["ien_na"] == pytest.approx(1e3 / 1.80, rel=1e-3)
+
+
+def test_reg_en_current_is_a_magnitude():
+    table = regulation()
+    table["ien"] = np.where(np.arange(len(table["time"])) % 2, 5e-9, -5e-9)
+    assert measure.measure_reg(table)["ien_na"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_reg_minimum_in_either_order():
+    def dips(first, second):
+        table = regulation()
+        for depth, (low, high) in ((first, (12.2e-6, 12.3e-6)), (second, (16.2e-6, 16.3e-6))):
+            window = (table["time"] > low) & (table["time"] < high)
+            table["vout"][window] = depth
+        return measure.measure_reg(table)["vout_min"]
+    assert dips(1.72, 1.76) == pytest.approx(1.72, abs=1e-6)
+    assert dips(1.76, 1.72) == pytest.approx(1.72, abs=1e-6)
 
 
 def test_reg_overshoot_in_either_order():
@@ -144,12 +175,21 @@ def test_openloop_averages_the_end():
 def test_openloop_drift_sign():
     time = np.linspace(0, 10e-6, 200001)
     phase = np.sin(2 * np.pi * 10e6 * time)
-    for slope in (+1e4, -1e4):
+    for slope in (+1e3, -1e3):
         vout = 1.8 + slope * time
         figures = measure.measure_openloop({"time": time, "vout": vout, "phase": phase,
                                             "iin": np.ones_like(time) * 1e-6})
-        # 20 cycles of 100 ns at 10 mV/us move the average by 20 mV
+        # 20 cycles of 100 ns at 1 mV/us move the average by 2 mV
         assert figures["vout_drift_mv"] == pytest.approx(slope * 2e-6 * 1e3, rel=1e-3)
+
+
+def test_openloop_unsettled_gives_nothing():
+    time = np.linspace(0, 10e-6, 200001)
+    phase = np.sin(2 * np.pi * 10e6 * time)
+    for slope in (+4e3, -4e3):
+        with pytest.raises(measure.MeasureError):
+            measure.measure_openloop({"time": time, "vout": 1.8 + slope * time, "phase": phase,
+                                      "iin": np.ones_like(time) * 1e-6})
 
 
 def test_openloop_needs_whole_cycles():
@@ -188,6 +228,110 @@ def test_startup_ignores_time_before_enable():
     assert figures["t90_us"] == pytest.approx(1.0 + 8.1, abs=0.01)
 
 
+def test_startup_crossing_before_enable_is_ignored():
+    time = np.linspace(0, 20e-6, 20001)
+    # a glitch through 1.62 V at 0.3 us, before EN, then the real rise
+    glitch = np.interp(time, [0, 0.3e-6, 0.6e-6], [0, 1.7, 0])
+    vout = glitch + np.clip((time - 2e-6) * 2e5, 0, 1.8)
+    figures = measure.measure_startup({"time": time, "vout": vout})
+    assert figures["t90_us"] == pytest.approx(1.0 + 8.1, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Synthetic ring waveform
+# ----------------------------------------------------------------------------
+
+def ring(residue=0.0, reverse_at=None, packet=0.02):
+    """Ring at 1 MHz, VIN 0.30 V, phases -0.3..0.6 V, one switch column pair.
+
+    The bottom plate and N_bn settle exponentially to residue, VOUT steps
+    by packet on each edge of pump clock A, and the switch carries 1 uA
+    for 0.1 us each cycle, backwards when reverse_at is set."""
+    period, vin = 1e-6, 0.30
+    time = np.linspace(0, 30e-6, 300001)
+    phase = (time / period) % 1.0
+    square = np.where(phase < 0.5, 1.0, -1.0)
+    p3p = 0.15 + 0.45 * square
+    p3n = 0.15 - 0.45 * square
+    since = np.where(phase < 0.5, phase, phase - 0.5) * period
+    settle = np.exp(-since / 20e-9)
+    bot = np.where(phase < 0.5, residue + (vin - residue) * settle, vin + (residue - vin) * settle)
+    nbn = np.where(phase < 0.5, -vin + residue, residue + (vin - residue) * settle)
+    edges = np.floor(time / (period / 2))
+    vout = 1.8 + packet * edges - 2 * packet * (time / period)
+    current = np.where((phase > 0.1) & (phase < 0.2), 1e-6, 0.0)
+    direction = np.full_like(time, -0.1)
+    if reverse_at is not None:
+        direction = np.where(phase > reverse_at, 0.1, -0.1)
+    return {"time": time, "p3p": p3p, "p3n": p3n, "vina": np.full_like(time, vin), "vout": vout,
+            "ca3p": square, "ca3n": -square, "cb3p": -square, "cb3n": square,
+            "bot": bot, "nbn": nbn, "sw1_i": current, "sw1_d": direction}
+
+
+def test_ring_known_answer():
+    figures = measure.measure_ring(ring())
+    assert figures["fosc_mhz"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["swing_vin"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["residue_mv"] == pytest.approx(0.0, abs=0.5)
+    assert figures["packet_mv"] == pytest.approx(20.0, rel=0.05)
+    assert figures["qrev_fc"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ring_residue_is_seen():
+    assert measure.measure_ring(ring(residue=0.05))["residue_mv"] == pytest.approx(50.0, rel=0.02)
+
+
+def test_ring_reverse_charge_by_direction():
+    # the whole 0.1 us pulse of 1 uA backwards: 100 fC a cycle
+    backward = measure.measure_ring(ring(reverse_at=0.0))
+    assert backward["qrev_fc"] == pytest.approx(100.0, rel=0.01)
+    # backwards only in the second half of the pulse
+    half = measure.measure_ring(ring(reverse_at=0.15))
+    assert half["qrev_fc"] == pytest.approx(50.0, rel=0.02)
+    assert measure.measure_ring(ring())["qrev_fc"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ring_needs_switch_columns():
+    table = ring()
+    del table["sw1_i"], table["sw1_d"]
+    with pytest.raises(measure.MeasureError):
+        measure.measure_ring(table)
+
+
+def test_ring_needs_whole_cycles():
+    table = {name: values[:50001] for name, values in ring().items()}
+    with pytest.raises(measure.MeasureError):
+        measure.measure_ring(table)
+
+
+# ----------------------------------------------------------------------------
+# Synthetic re-enable waveform
+# ----------------------------------------------------------------------------
+
+def reenable(held=1.80, peak=1.88, dip=1.74, peak_first=True):
+    time = np.linspace(0, 70e-6, 70001)
+    en = np.where((time > 1e-6) & ((time < 30e-6) | (time > 50e-6)), 1.8, 0.0)
+    vout = np.where(time < 30e-6, 1.8, held)
+    first, second = (peak, dip) if peak_first else (dip, peak)
+    vout = np.where((time > 52e-6) & (time < 53e-6), first, vout)
+    vout = np.where((time > 60e-6) & (time < 61e-6), second, vout)
+    # an overshoot before the re-enable must not count
+    vout = np.where((time > 10e-6) & (time < 11e-6), 1.95, vout)
+    return {"time": time, "vout": vout, "en": en}
+
+
+def test_reenable_known_answer_in_either_order():
+    for order in (True, False):
+        figures = measure.measure_reenable(reenable(peak_first=order))
+        assert figures["vout_max"] == pytest.approx(1.88)
+        assert figures["vout_min"] == pytest.approx(1.74)
+
+
+def test_reenable_needs_charged_vout():
+    with pytest.raises(measure.MeasureError):
+        measure.measure_reenable(reenable(held=0.9))
+
+
 # ----------------------------------------------------------------------------
 # Files and command line
 # ----------------------------------------------------------------------------
@@ -200,25 +344,40 @@ def test_command_line_prints_figures(tmp_path):
     table = regulation()
     path = tmp_path / "reg.dat"
     write_table(path, table)
-    result = run_script("reg", str(path))
+    result = run_script("reg", "21u", str(path))
     assert result.returncode == 0
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["vout_max"]) == pytest.approx(1.95, abs=1e-3)
-    assert set(lines) == {"vout_avg", "vout_min", "vout_max", "pce_pct", "pin_uw"}
+    assert set(lines) == {"vout_avg", "vout_min", "vout_max", "pce_pct", "pin_uw", "ien_na"}
+
+
+def test_run_that_ended_early_prints_nothing(tmp_path):
+    path = tmp_path / "reg.dat"
+    write_table(path, regulation())
+    # the table ends at 21.5 us
+    result = run_script("reg", "100u", str(path))
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_garbled_length_fails(tmp_path):
+    path = tmp_path / "reg.dat"
+    write_table(path, regulation())
+    assert run_script("reg", "long", str(path)).returncode != 0
 
 
 def test_missing_file_fails(tmp_path):
-    result = run_script("reg", str(tmp_path / "absent.dat"))
+    result = run_script("reg", "10u", str(tmp_path / "absent.dat"))
     assert result.returncode != 0
     assert result.stdout == ""
 
 
 @pytest.mark.parametrize("case", ["garbled_reg.dat", "short_row_reg.dat", "no_stop_column_reg.dat"])
 def test_garbled_tables_fail(case):
-    result = run_script("reg", os.path.join(CASES, case))
+    result = run_script("reg", "1e-7", os.path.join(CASES, case))
     assert result.returncode != 0
     assert result.stdout == ""
 
 
 def test_unknown_mode_fails():
-    assert run_script("ripple").returncode != 0
+    assert run_script("ripple", "10u").returncode != 0

@@ -161,4 +161,3 @@ C {lab_pin.sym} 480 160 0 0 {name=l98 lab=dbn_p}
 C {lab_pin.sym} 520 130 0 1 {name=l99 lab=gnd}
 C {lab_pin.sym} 520 160 0 1 {name=l100 lab=gnd}
 T {40 um: gated by a rail, so no phase load. N-well at gnd for a lower threshold} 300 260 0 0 0.2 0.2 {}
-T {Written by tools/schgen/ring/ring_cells.py. Change the script, then rerun make schematics.} 40 -1500 0 0 0.2 0.2 {}

@@ -403,4 +403,3 @@ C {lab_pin.sym} 900 390 0 0 {name=l258 lab=gnd}
 C {capa.sym} 960 360 0 0 {name=CW_RUNB m=1 value=43.0f footprint=1206 device="parasitic estimate" lvs_ignore=open}
 C {lab_pin.sym} 960 330 0 0 {name=l259 lab=runb}
 C {lab_pin.sym} 960 390 0 0 {name=l260 lab=gnd}
-T {Written by tools/schgen/ring/ring_cells.py. Change the script, then rerun make schematics.} 40 -1500 0 0 0.2 0.2 {}

@@ -329,4 +329,3 @@ C {lab_pin.sym} 780 3250 0 0 {name=l231 sig_type=std_logic lab=gnd}
 C {capa.sym} 1040 3220 0 0 {name=C24 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1040 3190 0 0 {name=l232 sig_type=std_logic lab=vgnd}
 C {lab_pin.sym} 1040 3250 0 0 {name=l233 sig_type=std_logic lab=gnd}
-T {Written by tools/schgen/comp/runt_comp.py. Change the script, then rerun make schematics.} 40 -1500 0 0 0.25 0.25 {}

@@ -5,218 +5,200 @@ V {}
 S {}
 E {}
 T {--------------------------------------------------------------
- runt_ctrl.sch   power gates and ring run logic
---------------------------------------------------------------} 40 -1000 0 0 0.3 0.3 {}
-T {--- ports ---} 40 -900 0 0 0.25 0.25 {}
-C {iopin.sym} 60 -860 0 0 {name=p1 lab=vin}
-C {iopin.sym} 60 -830 0 0 {name=p2 lab=vina}
-C {iopin.sym} 60 -800 0 0 {name=p3 lab=vinb}
-C {iopin.sym} 60 -770 0 0 {name=p4 lab=vout}
-C {ipin.sym} 60 -740 0 0 {name=p5 lab=en}
-C {ipin.sym} 60 -710 0 0 {name=p6 lab=range}
-C {ipin.sym} 60 -680 0 0 {name=p7 lab=stop}
-C {opin.sym} 60 -650 0 0 {name=p8 lab=run}
-C {opin.sym} 60 -620 0 0 {name=p9 lab=runb}
-C {iopin.sym} 60 -590 0 0 {name=p10 lab=gnd}
-T {vout is not used: every gate runs from en,
-so the cell draws nothing from VOUT.} 40 -550 0 0 0.2 0.2 {}
-T {--- S_A, VIN to VIN_A ---} 300 -900 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -800 0 0 {name=MA1 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 -830 0 1 {name=l1 lab=vin}
-C {lab_pin.sym} 320 -800 0 0 {name=l2 lab=en}
-C {lab_pin.sym} 360 -770 0 1 {name=l3 lab=vina}
-C {lab_pin.sym} 360 -800 0 1 {name=l4 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -800 0 0 {name=MA2 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -830 0 1 {name=l5 lab=vin}
-C {lab_pin.sym} 480 -800 0 0 {name=l6 lab=en}
-C {lab_pin.sym} 520 -770 0 1 {name=l7 lab=vina}
-C {lab_pin.sym} 520 -800 0 1 {name=l8 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 660 -800 0 0 {name=MA3 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 -830 0 1 {name=l9 lab=vin}
-C {lab_pin.sym} 640 -800 0 0 {name=l10 lab=en}
-C {lab_pin.sym} 680 -770 0 1 {name=l11 lab=vina}
-C {lab_pin.sym} 680 -800 0 1 {name=l12 lab=gnd}
-T {3 x W 100 um: about 3 ohm at every corner,
-under 10 mV at a 2 mA ring edge. Gate on the en pin,
-so S_A closes and opens with EN itself.} 300 -740 0 0 0.2 0.2 {}
-T {--- S_B, VIN to VIN_B ---} 300 -640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -540 0 0 {name=MB1 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 -570 0 1 {name=l13 lab=vin}
-C {lab_pin.sym} 320 -540 0 0 {name=l14 lab=range_gate}
-C {lab_pin.sym} 360 -510 0 1 {name=l15 lab=vinb_mid}
-C {lab_pin.sym} 360 -540 0 1 {name=l16 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -540 0 0 {name=MB2 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -570 0 1 {name=l17 lab=vin}
-C {lab_pin.sym} 480 -540 0 0 {name=l18 lab=range_gate}
-C {lab_pin.sym} 520 -510 0 1 {name=l19 lab=vinb_mid}
-C {lab_pin.sym} 520 -540 0 1 {name=l20 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 660 -540 0 0 {name=MB3 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 -570 0 1 {name=l21 lab=vin}
-C {lab_pin.sym} 640 -540 0 0 {name=l22 lab=range_gate}
-C {lab_pin.sym} 680 -510 0 1 {name=l23 lab=vinb_mid}
-C {lab_pin.sym} 680 -540 0 1 {name=l24 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -540 0 0 {name=MB4 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 -570 0 1 {name=l25 lab=vin}
-C {lab_pin.sym} 800 -540 0 0 {name=l26 lab=range_gate}
-C {lab_pin.sym} 840 -510 0 1 {name=l27 lab=vinb_mid}
-C {lab_pin.sym} 840 -540 0 1 {name=l28 lab=gnd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -540 0 0 {name=R2 L=160 model=res_high_po_0p35 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -570 0 0 {name=l29 lab=range}
-C {lab_pin.sym} 1000 -510 0 0 {name=l30 lab=range_gate}
-C {lab_pin.sym} 980 -540 0 0 {name=l31 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -420 0 0 {name=MB5 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 -450 0 1 {name=l32 lab=vinb_mid}
-C {lab_pin.sym} 320 -420 0 0 {name=l33 lab=en}
-C {lab_pin.sym} 360 -390 0 1 {name=l34 lab=vinb}
-C {lab_pin.sym} 360 -420 0 1 {name=l35 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -420 0 0 {name=MB6 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -450 0 1 {name=l36 lab=vinb_mid}
-C {lab_pin.sym} 480 -420 0 0 {name=l37 lab=en}
-C {lab_pin.sym} 520 -390 0 1 {name=l38 lab=vinb}
-C {lab_pin.sym} 520 -420 0 1 {name=l39 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 660 -420 0 0 {name=MB7 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 -450 0 1 {name=l40 lab=vinb_mid}
-C {lab_pin.sym} 640 -420 0 0 {name=l41 lab=en}
-C {lab_pin.sym} 680 -390 0 1 {name=l42 lab=vinb}
-C {lab_pin.sym} 680 -420 0 1 {name=l43 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -420 0 0 {name=MB8 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 -450 0 1 {name=l44 lab=vinb_mid}
-C {lab_pin.sym} 800 -420 0 0 {name=l45 lab=en}
-C {lab_pin.sym} 840 -390 0 1 {name=l46 lab=vinb}
-C {lab_pin.sym} 840 -420 0 1 {name=l47 lab=gnd}
-T {EN AND RANGE as two series switches, each gate on its own pin.
-Both gates are then driven hard to 0 with no supply present.
-The RANGE half sits on the VIN side: its channel then stays at VIN
-when EN switches, so no charge is kicked back into the range pin.
-2 x 4 x W 100 um: about 5 ohm in series.
-R2 (150 kohm) slows the RANGE gates to about 90 ns. Bank B then
-charges gently when RANGE is set while running, and its channel
-charge does not kick en above ven.} 300 -360 0 0 0.2 0.2 {}
-T {--- RUN delay ---} 1060 -900 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -800 0 0 {name=R1 L=600 model=res_high_po_0p35 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -830 0 0 {name=l48 lab=en}
-C {lab_pin.sym} 1100 -770 0 0 {name=l49 lab=dly}
-C {lab_pin.sym} 1080 -800 0 0 {name=l50 lab=gnd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -800 0 0 {name=C1 model=cap_mim_m3_1 W=28.3 L=28.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1220 -830 0 0 {name=l51 lab=dly}
-C {lab_pin.sym} 1220 -770 0 0 {name=l52 lab=gnd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -800 0 0 {name=MR1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1360 -770 0 1 {name=l53 lab=en}
-C {lab_pin.sym} 1320 -800 0 0 {name=l54 lab=en}
-C {lab_pin.sym} 1360 -830 0 1 {name=l55 lab=dly}
-C {lab_pin.sym} 1360 -800 0 1 {name=l56 lab=en}
-T {R 600 um of 0.35 um poly (about 0.56 Mohm) with 1.6 pF:
-RUN follows EN by about 1 us. MR1 dumps dly into en
-when EN falls, so a short low pulse still restarts the delay.
-C1 has its met3 plate on gnd, so it needs no bottom-plate estimate.} 1060 -740 0 0 0.2 0.2 {}
-T {--- threshold ---} 1060 -640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -480 0 0 {name=MP1 L=0.5 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -450 0 1 {name=l57 lab=hold}
-C {lab_pin.sym} 1080 -480 0 0 {name=l58 lab=dly}
-C {lab_pin.sym} 1120 -510 0 1 {name=l59 lab=en}
-C {lab_pin.sym} 1120 -480 0 1 {name=l60 lab=en}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -380 0 0 {name=MN2 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -410 0 1 {name=l61 lab=hold}
-C {lab_pin.sym} 1080 -380 0 0 {name=l62 lab=dly}
-C {lab_pin.sym} 1120 -350 0 1 {name=l63 lab=sn}
-C {lab_pin.sym} 1120 -380 0 1 {name=l64 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -280 0 0 {name=MN1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -310 0 1 {name=l65 lab=sn}
-C {lab_pin.sym} 1080 -280 0 0 {name=l66 lab=dly}
-C {lab_pin.sym} 1120 -250 0 1 {name=l67 lab=gnd}
-C {lab_pin.sym} 1120 -280 0 1 {name=l68 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -380 0 0 {name=MN3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 -410 0 1 {name=l69 lab=en}
-C {lab_pin.sym} 1240 -380 0 0 {name=l70 lab=hold}
-C {lab_pin.sym} 1280 -350 0 1 {name=l71 lab=sn}
-C {lab_pin.sym} 1280 -380 0 1 {name=l72 lab=gnd}
-T {One inverting stage only: with dly at 0, MP1 pulls hold
-up with en at power-up, which keeps RUN low.
-MN3 feedback snaps hold low as dly ramps up. The PMOS side has
-no stack, because a floating stack node is pulled 0.7 V below
-ground by the n-well when EN falls.
-L 0.5 um limits the crowbar current through the threshold.} 1060 -220 0 0 0.2 0.2 {}
-T {--- logic rail, EN less one threshold ---} 1580 -1160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 -1080 0 0 {name=ML1 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1640 -1110 0 1 {name=l73 lab=en}
-C {lab_pin.sym} 1600 -1080 0 0 {name=l74 lab=en}
-C {lab_pin.sym} 1640 -1050 0 1 {name=l75 lab=vlog}
-C {lab_pin.sym} 1640 -1080 0 1 {name=l76 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 -1080 0 0 {name=ML2 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 -1110 0 1 {name=l77 lab=vlog}
-C {lab_pin.sym} 1760 -1080 0 0 {name=l78 lab=vlog}
-C {lab_pin.sym} 1800 -1050 0 1 {name=l79 lab=gnd}
-C {lab_pin.sym} 1800 -1080 0 1 {name=l80 lab=gnd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 -1080 0 0 {name=C2 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1940 -1110 0 0 {name=l81 lab=vlog}
-C {lab_pin.sym} 1940 -1050 0 0 {name=l82 lab=gnd}
-T {ML1 drops one threshold from EN and the long ML2 bleeds it, so the
-rail sits at 0.84 V (ss_cold) to 1.18 V (ff_hot). A gate at RUN then
-never sees more than 1.98 V against a ring phase at -0.40 V.
-C2 (2 pF) supplies the edges of both lines.} 1580 -1020 0 0 0.2 0.2 {}
-T {--- RUN = NOR(hold, stop) ---} 1580 -900 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -800 0 0 {name=MP4 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1640 -770 0 1 {name=l83 lab=run_mid}
-C {lab_pin.sym} 1600 -800 0 0 {name=l84 lab=hold}
-C {lab_pin.sym} 1640 -830 0 1 {name=l85 lab=vlog}
-C {lab_pin.sym} 1640 -800 0 1 {name=l86 lab=vlog}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -680 0 0 {name=MP5 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1640 -650 0 1 {name=l87 lab=run}
-C {lab_pin.sym} 1600 -680 0 0 {name=l88 lab=stop}
-C {lab_pin.sym} 1640 -710 0 1 {name=l89 lab=run_mid}
-C {lab_pin.sym} 1640 -680 0 1 {name=l90 lab=vlog}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 -560 0 0 {name=MN4 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1640 -590 0 1 {name=l91 lab=run}
-C {lab_pin.sym} 1600 -560 0 0 {name=l92 lab=hold}
-C {lab_pin.sym} 1640 -530 0 1 {name=l93 lab=gnd}
-C {lab_pin.sym} 1640 -560 0 1 {name=l94 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 -560 0 0 {name=MN5 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 -590 0 1 {name=l95 lab=run}
-C {lab_pin.sym} 1760 -560 0 0 {name=l96 lab=stop}
-C {lab_pin.sym} 1800 -530 0 1 {name=l97 lab=gnd}
-C {lab_pin.sym} 1800 -560 0 1 {name=l98 lab=gnd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 -800 0 0 {name=MR2 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1800 -770 0 1 {name=l99 lab=vlog}
-C {lab_pin.sym} 1760 -800 0 0 {name=l100 lab=vlog}
-C {lab_pin.sym} 1800 -830 0 1 {name=l101 lab=run}
-C {lab_pin.sym} 1800 -800 0 1 {name=l102 lab=vlog}
-T {Lvt pfets of W 8 um: the rail is only about 1 V, and
-RUN and RUNB carry a few pF of ring gates and kick caps.
-MN5 takes stop straight to RUN, one gate delay.
-MR2 lets RUN follow the rail down when EN falls.} 1580 -480 0 0 0.2 0.2 {}
-T {--- RUNB = NOT RUN ---} 1940 -900 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -800 0 0 {name=MP6 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2000 -770 0 1 {name=l103 lab=runb}
-C {lab_pin.sym} 1960 -800 0 0 {name=l104 lab=run}
-C {lab_pin.sym} 2000 -830 0 1 {name=l105 lab=vlog}
-C {lab_pin.sym} 2000 -800 0 1 {name=l106 lab=vlog}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 -680 0 0 {name=MN6 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2000 -710 0 1 {name=l107 lab=runb}
-C {lab_pin.sym} 1960 -680 0 0 {name=l108 lab=run}
-C {lab_pin.sym} 2000 -650 0 1 {name=l109 lab=gnd}
-C {lab_pin.sym} 2000 -680 0 1 {name=l110 lab=gnd}
-T {RUNB is high only while the rail exists:
-with EN low the ring has no supply either.} 1940 -620 0 0 0.2 0.2 {}
-T {--- wire load estimates ---} 1580 -380 0 0 0.25 0.25 {}
-C {capa.sym} 1620 -300 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1620 -330 0 0 {name=l111 lab=dly}
-C {lab_pin.sym} 1620 -270 0 0 {name=l112 lab=gnd}
-C {capa.sym} 1720 -300 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1720 -330 0 0 {name=l113 lab=range_gate}
-C {lab_pin.sym} 1720 -270 0 0 {name=l114 lab=gnd}
-C {capa.sym} 1820 -300 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1820 -330 0 0 {name=l115 lab=sn}
-C {lab_pin.sym} 1820 -270 0 0 {name=l116 lab=gnd}
-C {capa.sym} 1920 -300 0 0 {name=CW4 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1920 -330 0 0 {name=l117 lab=hold}
-C {lab_pin.sym} 1920 -270 0 0 {name=l118 lab=gnd}
-C {capa.sym} 2020 -300 0 0 {name=CW5 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2020 -330 0 0 {name=l119 lab=run_mid}
-C {lab_pin.sym} 2020 -270 0 0 {name=l120 lab=gnd}
-C {capa.sym} 2120 -300 0 0 {name=CW6 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2120 -330 0 0 {name=l121 lab=vlog}
-C {lab_pin.sym} 2120 -270 0 0 {name=l122 lab=gnd}
-C {capa.sym} 2220 -300 0 0 {name=CW7 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 2220 -330 0 0 {name=l123 lab=vinb_mid}
-C {lab_pin.sym} 2220 -270 0 0 {name=l124 lab=gnd}
-T {Written by tools/schgen/ctrl/runt_ctrl.py. Change the script, then rerun make schematics.} 40 -1100 0 0 0.2 0.2 {}
+ runt_ctrl.sch   input switches, output switch, start and hold
+--------------------------------------------------------------} 40 -1400 0 0 0.3 0.3 {}
+T {Ports} 40 -1260 0 0 0.3 0.3 {}
+C {iopin.sym} 60 -1200 0 0 {name=p1 lab=vin}
+C {iopin.sym} 60 -1170 0 0 {name=p2 lab=vina}
+C {iopin.sym} 60 -1140 0 0 {name=p3 lab=vinb}
+C {iopin.sym} 60 -1110 0 0 {name=p4 lab=vout}
+C {iopin.sym} 60 -1080 0 0 {name=p5 lab=vout_p}
+C {ipin.sym} 60 -1050 0 0 {name=p6 lab=en}
+C {ipin.sym} 60 -1020 0 0 {name=p7 lab=range}
+C {ipin.sym} 60 -990 0 0 {name=p8 lab=stop}
+C {opin.sym} 60 -960 0 0 {name=p9 lab=hold}
+C {opin.sym} 60 -930 0 0 {name=p10 lab=start}
+C {iopin.sym} 60 -900 0 0 {name=p11 lab=gnd}
+T {EN and RANGE drive gates only. The start delay
+charges once from EN on its rising edge, and
+everything that switches in regulation runs from VOUT.} 40 -840 0 0 0.2 0.2 {}
+
+T {S_A, VIN to VIN_A} 300 -1260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -1160 0 0 {name=MA1 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -1160 0 0 {name=MA2 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -1160 0 0 {name=MA3 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 360 -1190 680 -1190 {lab=vin}
+N 360 -1130 680 -1130 {lab=vina}
+N 320 -1160 320 -1120 {lab=en}
+N 480 -1160 480 -1120 {lab=en}
+N 640 -1160 640 -1120 {lab=en}
+N 320 -1120 640 -1120 {lab=en}
+C {lab_pin.sym} 360 -1190 0 0 {name=l1 lab=vin}
+C {lab_pin.sym} 680 -1130 0 1 {name=l2 lab=vina}
+C {lab_pin.sym} 320 -1120 0 0 {name=l3 lab=en}
+C {lab_pin.sym} 360 -1160 0 1 {name=l4 lab=gnd}
+C {lab_pin.sym} 520 -1160 0 1 {name=l5 lab=gnd}
+C {lab_pin.sym} 680 -1160 0 1 {name=l6 lab=gnd}
+T {3 x W 100 um, about 3 ohm: under 10 mV
+at the largest ring edge current.} 300 -1080 0 0 0.2 0.2 {}
+
+T {S_B, VIN to VIN_B} 300 -980 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -880 0 0 {name=MB1 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -880 0 0 {name=MB2 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -880 0 0 {name=MB3 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -880 0 0 {name=MB4 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 360 -910 840 -910 {lab=vin}
+N 360 -850 840 -850 {lab=vinb_mid}
+N 320 -880 320 -840 {lab=range_gate}
+N 480 -880 480 -840 {lab=range_gate}
+N 640 -880 640 -840 {lab=range_gate}
+N 800 -880 800 -840 {lab=range_gate}
+N 320 -840 800 -840 {lab=range_gate}
+C {lab_pin.sym} 360 -910 0 0 {name=l7 lab=vin}
+C {lab_pin.sym} 840 -850 0 1 {name=l8 lab=vinb_mid}
+C {lab_pin.sym} 320 -840 0 0 {name=l9 lab=range_gate}
+C {lab_pin.sym} 360 -880 0 1 {name=l10 lab=gnd}
+C {lab_pin.sym} 520 -880 0 1 {name=l11 lab=gnd}
+C {lab_pin.sym} 680 -880 0 1 {name=l12 lab=gnd}
+C {lab_pin.sym} 840 -880 0 1 {name=l13 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -740 0 0 {name=MB5 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -740 0 0 {name=MB6 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -740 0 0 {name=MB7 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -740 0 0 {name=MB8 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 360 -770 840 -770 {lab=vinb_mid}
+N 360 -710 840 -710 {lab=vinb}
+N 320 -740 320 -700 {lab=en}
+N 480 -740 480 -700 {lab=en}
+N 640 -740 640 -700 {lab=en}
+N 800 -740 800 -700 {lab=en}
+N 320 -700 800 -700 {lab=en}
+C {lab_pin.sym} 360 -770 0 0 {name=l14 lab=vinb_mid}
+C {lab_pin.sym} 840 -710 0 1 {name=l15 lab=vinb}
+C {lab_pin.sym} 320 -700 0 0 {name=l16 lab=en}
+C {lab_pin.sym} 360 -740 0 1 {name=l17 lab=gnd}
+C {lab_pin.sym} 520 -740 0 1 {name=l18 lab=gnd}
+C {lab_pin.sym} 680 -740 0 1 {name=l19 lab=gnd}
+C {lab_pin.sym} 840 -740 0 1 {name=l20 lab=gnd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 -880 0 0 {name=R2 L=160 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {lab_pin.sym} 960 -910 0 0 {name=l21 lab=range}
+C {lab_pin.sym} 960 -850 0 0 {name=l22 lab=range_gate}
+C {lab_pin.sym} 940 -880 0 0 {name=l23 lab=gnd}
+T {EN and RANGE as two series switches, each with its gate on
+its own pin, so both are driven hard to 0 when no supply exists.
+The RANGE half sits on the VIN side, where its channel stays at
+VIN while EN switches. R2 (150 kohm) slows the RANGE gates to
+about 90 ns, so bank B charges gently when RANGE changes in use.} 300 -660 0 0 0.2 0.2 {}
+
+T {Output switch} 1060 -1260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -1160 0 0 {name=MO1 L=0.5 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -1190 0 1 {name=l24 lab=vout_p}
+C {lab_pin.sym} 1120 -1130 0 1 {name=l25 lab=vout}
+C {lab_pin.sym} 1080 -1160 0 0 {name=l26 lab=swg}
+C {lab_pin.sym} 1120 -1160 0 1 {name=l27 lab=nw}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -1160 0 0 {name=MW1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 -1190 0 1 {name=l28 lab=vout}
+C {lab_pin.sym} 1240 -1160 0 0 {name=l29 lab=vout_p}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 -1160 0 0 {name=MW2 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 -1190 0 1 {name=l30 lab=vout_p}
+C {lab_pin.sym} 1360 -1160 0 0 {name=l31 lab=vout}
+N 1280 -1130 1400 -1130 {lab=nw}
+N 1280 -1160 1280 -1130 {lab=nw}
+N 1400 -1160 1400 -1130 {lab=nw}
+C {lab_pin.sym} 1340 -1130 0 0 {name=l32 lab=nw}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -1190 0 0 {name=MG1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 -1110 0 0 {name=MG2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1540 -1160 1540 -1150 {lab=swg}
+N 1540 -1150 1540 -1140 {lab=swg}
+N 1500 -1190 1500 -1150 {lab=en}
+N 1500 -1150 1500 -1110 {lab=en}
+C {lab_pin.sym} 1540 -1220 0 1 {name=l33 lab=nw}
+C {lab_pin.sym} 1540 -1190 0 1 {name=l34 lab=nw}
+C {lab_pin.sym} 1500 -1150 0 0 {name=l35 lab=en}
+C {lab_pin.sym} 1540 -1150 0 1 {name=l36 lab=swg}
+C {lab_pin.sym} 1540 -1080 0 1 {name=l37 lab=gnd}
+C {lab_pin.sym} 1540 -1110 0 1 {name=l38 lab=gnd}
+T {MO1 opens with EN low and keeps a charged VOUT from draining
+back through the stopped pump. Its n-well (nw) follows the higher
+of VOUT and VOUT_P through MW1 and MW2, and the gate inverter runs
+from nw, so the switch is off with VGS = 0 whichever side is high.
+Standard-Vt devices for their leakage.} 1060 -1060 0 0 0.2 0.2 {}
+
+T {Start one-shot} 1060 -940 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -840 0 0 {name=R1 L=800 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -870 0 0 {name=l39 lab=en}
+C {lab_pin.sym} 1100 -810 0 0 {name=l40 lab=dly}
+C {lab_pin.sym} 1080 -840 0 0 {name=l41 lab=gnd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -840 0 0 {name=C1 model=cap_mim_m3_1 W=28.3 L=28.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1220 -870 0 0 {name=l42 lab=dly}
+C {lab_pin.sym} 1220 -810 0 0 {name=l43 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 -840 0 0 {name=MD1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1320 -840 1320 -870 {lab=dly}
+N 1320 -870 1360 -870 {lab=dly}
+C {lab_pin.sym} 1320 -870 0 0 {name=l44 lab=dly}
+C {lab_pin.sym} 1360 -810 0 1 {name=l45 lab=en}
+C {lab_pin.sym} 1360 -840 0 1 {name=l46 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -880 0 0 {name=MS1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -800 0 0 {name=MS2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1500 -850 1500 -840 {lab=start}
+N 1500 -840 1500 -830 {lab=start}
+N 1460 -880 1460 -840 {lab=dly}
+N 1460 -840 1460 -800 {lab=dly}
+C {lab_pin.sym} 1500 -910 0 1 {name=l47 lab=en}
+C {lab_pin.sym} 1500 -880 0 1 {name=l48 lab=en}
+C {lab_pin.sym} 1460 -840 0 0 {name=l49 lab=dly}
+C {lab_pin.sym} 1500 -840 0 1 {name=l50 lab=start}
+C {lab_pin.sym} 1500 -770 0 1 {name=l51 lab=gnd}
+C {lab_pin.sym} 1500 -800 0 1 {name=l52 lab=gnd}
+T {R1 (about 0.74 Mohm) and C1 (1.6 pF) hold start at EN's level for
+about 0.8 us after EN rises, long after VIN_A has settled. The only
+charge EN delivers is C1's, once. MD1 dumps dly into EN when EN falls,
+so the delay re-arms within about 1 us. MS1 is wide so that start
+follows a falling EN through its channel, not its n-well junction.} 1060 -740 0 0 0.2 0.2 {}
+
+T {Hold, stop buffered from VOUT} 1060 -600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=MH1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -420 0 0 {name=MH2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -500 0 0 {name=MH3 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -420 0 0 {name=MH4 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1080 -500 1080 -460 {lab=stop}
+N 1080 -460 1080 -420 {lab=stop}
+N 1120 -470 1120 -460 {lab=holdb}
+N 1120 -460 1120 -450 {lab=holdb}
+N 1120 -460 1220 -460 {lab=holdb}
+N 1220 -500 1220 -460 {lab=holdb}
+N 1220 -460 1220 -420 {lab=holdb}
+N 1260 -470 1260 -460 {lab=hold}
+N 1260 -460 1260 -450 {lab=hold}
+C {lab_pin.sym} 1080 -460 0 0 {name=l53 lab=stop}
+C {lab_pin.sym} 1260 -460 0 1 {name=l54 lab=hold}
+C {lab_pin.sym} 1170 -460 0 0 {name=l75 lab=holdb}
+C {lab_pin.sym} 1120 -530 0 1 {name=l55 lab=vout}
+C {lab_pin.sym} 1120 -500 0 1 {name=l56 lab=vout}
+C {lab_pin.sym} 1120 -390 0 1 {name=l57 lab=gnd}
+C {lab_pin.sym} 1120 -420 0 1 {name=l58 lab=gnd}
+C {lab_pin.sym} 1260 -530 0 1 {name=l59 lab=vout}
+C {lab_pin.sym} 1260 -500 0 1 {name=l60 lab=vout}
+C {lab_pin.sym} 1260 -390 0 1 {name=l61 lab=gnd}
+C {lab_pin.sym} 1260 -420 0 1 {name=l62 lab=gnd}
+T {Powered from VOUT, so hold is 0 whenever VOUT is absent
+and a missing VOUT never holds the ring.} 1060 -340 0 0 0.2 0.2 {}
+
+T {Wire load estimates} 1600 -600 0 0 0.3 0.3 {}
+C {capa.sym} 1640 -500 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1640 -530 0 0 {name=l63 lab=dly}
+C {lab_pin.sym} 1640 -470 0 0 {name=l64 lab=gnd}
+C {capa.sym} 1740 -500 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1740 -530 0 0 {name=l65 lab=range_gate}
+C {lab_pin.sym} 1740 -470 0 0 {name=l66 lab=gnd}
+C {capa.sym} 1840 -500 0 0 {name=CW3 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1840 -530 0 0 {name=l67 lab=vinb_mid}
+C {lab_pin.sym} 1840 -470 0 0 {name=l68 lab=gnd}
+C {capa.sym} 1940 -500 0 0 {name=CW4 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1940 -530 0 0 {name=l69 lab=swg}
+C {lab_pin.sym} 1940 -470 0 0 {name=l70 lab=gnd}
+C {capa.sym} 2040 -500 0 0 {name=CW5 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 2040 -530 0 0 {name=l71 lab=nw}
+C {lab_pin.sym} 2040 -470 0 0 {name=l72 lab=gnd}
+C {capa.sym} 2140 -500 0 0 {name=CW6 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2140 -530 0 0 {name=l73 lab=holdb}
+C {lab_pin.sym} 2140 -470 0 0 {name=l74 lab=gnd}

@@ -54,4 +54,3 @@ C {lab_pin.sym} 520 1110 0 0 {name=l24 sig_type=std_logic lab=gnd}
 C {capa.sym} 780 1080 0 0 {name=C7 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 780 1050 0 0 {name=l25 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 780 1110 0 0 {name=l26 sig_type=std_logic lab=gnd}
-T {Written by tools/schgen/comp/runt_div.py. Change the script, then rerun make schematics.} 40 -1500 0 0 0.25 0.25 {}
