@@ -200,20 +200,17 @@ def measure_startup(table, enable_time=1e-6):
 # ----------------------------------------------------------------------------
 
 def interval_ends(time, signal, level, start, stop, above):
-    """Lowest value of each whole interval in [start, stop] that signal
-    spends above (or below) level. For a node that settles downwards at the
-    end of its edge, that is what the edge left."""
-    inside = (time >= start) & (time <= stop)
-    side = (signal > level) if above else (signal < level)
-    values, first = [], None
-    for index in np.nonzero(inside)[0]:
-        if side[index] and first is None:
-            first = index
-        elif not side[index] and first is not None:
-            if first > 0 and not side[first - 1]:
-                segment = signal[first:index]
-                values.append(segment.min())
-            first = None
+    """Settled value of each whole interval in [start, stop] that signal
+    spends above (or below) level, read at 80 % of the interval, late
+    enough for the edge to have settled and before the next one starts."""
+    crossings = np.sort(np.concatenate((rising_crossings(time, signal, level),
+                                        rising_crossings(time, -signal, -level))))
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    values = []
+    for first, last in zip(crossings[:-1], crossings[1:]):
+        middle = np.interp(0.5 * (first + last), time, signal)
+        if (middle > level) == above:
+            values.append(np.interp(first + 0.8 * (last - first), time, signal))
     return np.array(values)
 
 
@@ -221,15 +218,15 @@ def measure_ring(table):
     """Ring figures over the last RING_CYCLES whole cycles of P3.
 
     swing_vin is half the peak-to-peak of P3+ - P3-, over VIN_A (3 for an
-    ideal tripler). residue_mv is the worst level left at the end of an edge
-    by the bottom plate (low phase, should reach 0) or by N_bn (precharge,
-    should return to 0). packet_mv is the largest rise of VOUT from its
+    ideal tripler). residue_mv is the worst level that the bottom plate
+    (low phase) or N_bn (precharge phase) holds once its edge has settled,
+    where both should sit at 0. packet_mv is the largest rise of VOUT from its
     lowest point near an edge of a last-stage pump clock to its highest
     within a quarter period after it. qrev_fc is the
     charge per cycle that flows through the precharge switches against
-    their precharge direction: each switch column pair holds the channel
-    current magnitude (_i) and the voltage that is positive when the
-    current flows backwards (_d).
+    the boost: each switch column pair holds the channel current magnitude
+    (_i) and a voltage that is positive when that current flows backwards
+    (_d), since channel current always flows from the higher terminal.
     """
     time = table["time"]
     edges = rising_crossings(time, table["p3p"] - table["p3n"], 0.0)

@@ -95,10 +95,10 @@ C {lab_pin.sym} 1120 -1190 0 1 {name=l24 lab=vout_p}
 C {lab_pin.sym} 1120 -1130 0 1 {name=l25 lab=vout}
 C {lab_pin.sym} 1080 -1160 0 0 {name=l26 lab=swg}
 C {lab_pin.sym} 1120 -1160 0 1 {name=l27 lab=nw}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 -1160 0 0 {name=MW1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -1160 0 0 {name=MW1 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 -1190 0 1 {name=l28 lab=vout}
 C {lab_pin.sym} 1240 -1160 0 0 {name=l29 lab=vout_p}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 -1160 0 0 {name=MW2 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -1160 0 0 {name=MW2 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1400 -1190 0 1 {name=l30 lab=vout_p}
 C {lab_pin.sym} 1360 -1160 0 0 {name=l31 lab=vout}
 N 1280 -1130 1400 -1130 {lab=nw}
@@ -121,7 +121,9 @@ T {MO1 opens with EN low and keeps a charged VOUT from draining
 back through the stopped pump. Its n-well (nw) follows the higher
 of VOUT and VOUT_P through MW1 and MW2, and the gate inverter runs
 from nw, so the switch is off with VGS = 0 whichever side is high.
-Standard-Vt devices for their leakage.} 1060 -1060 0 0 0.2 0.2 {}
+MW1 and MW2 are lvt: with VOUT and VOUT_P equal, their leakage keeps
+nw at the top. With standard devices nw sank 0.2 V and the p+ of MO1
+leaked 37 nA into it at ff_hot.} 1060 -1060 0 0 0.2 0.2 {}
 
 T {Start one-shot} 1060 -940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -840 0 0 {name=R1 L=800 model=res_high_po_0p35 mult=1 spiceprefix=X}
@@ -131,7 +133,7 @@ C {lab_pin.sym} 1080 -840 0 0 {name=l41 lab=gnd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -840 0 0 {name=C1 model=cap_mim_m3_1 W=28.3 L=28.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1220 -870 0 0 {name=l42 lab=dly}
 C {lab_pin.sym} 1220 -810 0 0 {name=l43 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 -840 0 0 {name=MD1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -840 0 0 {name=MD1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 1320 -840 1320 -870 {lab=dly}
 N 1320 -870 1360 -870 {lab=dly}
 C {lab_pin.sym} 1320 -870 0 0 {name=l44 lab=dly}
@@ -151,21 +153,21 @@ C {lab_pin.sym} 1500 -770 0 1 {name=l51 lab=gnd}
 C {lab_pin.sym} 1500 -800 0 1 {name=l52 lab=gnd}
 T {R1 (about 0.74 Mohm) and C1 (1.6 pF) hold start at EN's level for
 about 0.8 us after EN rises, long after VIN_A has settled. The only
-charge EN delivers is C1's, once. MD1 dumps dly into EN when EN falls,
-so the delay re-arms within about 1 us. MS1 is wide so that start
+charge EN delivers is C1's, once. MD1 (lvt) dumps dly into EN when EN falls,
+leaving about 0.5 V, so start lasts 0.34 us even after 0.2 us low. MS1 is wide so that start
 follows a falling EN through its channel, not its n-well junction.} 1060 -740 0 0 0.2 0.2 {}
 
-T {Hold, stop buffered from VOUT} 1060 -600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=MH1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -420 0 0 {name=MH2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -500 0 0 {name=MH3 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -420 0 0 {name=MH4 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Hold, stop shifted down from VOUT} 1060 -600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=MH1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -420 0 0 {name=MH2 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -500 0 0 {name=MH3 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -420 0 0 {name=MH4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1080 -500 1080 -460 {lab=stop}
 N 1080 -460 1080 -420 {lab=stop}
 N 1120 -470 1120 -460 {lab=holdb}
 N 1120 -460 1120 -450 {lab=holdb}
 N 1120 -460 1220 -460 {lab=holdb}
-N 1220 -500 1220 -460 {lab=holdb}
+C {lab_pin.sym} 1220 -500 0 0 {name=l76 lab=stop}
 N 1220 -460 1220 -420 {lab=holdb}
 N 1260 -470 1260 -460 {lab=hold}
 N 1260 -460 1260 -450 {lab=hold}
@@ -177,11 +179,22 @@ C {lab_pin.sym} 1120 -500 0 1 {name=l56 lab=vout}
 C {lab_pin.sym} 1120 -390 0 1 {name=l57 lab=gnd}
 C {lab_pin.sym} 1120 -420 0 1 {name=l58 lab=gnd}
 C {lab_pin.sym} 1260 -530 0 1 {name=l59 lab=vout}
-C {lab_pin.sym} 1260 -500 0 1 {name=l60 lab=vout}
+C {lab_pin.sym} 1260 -500 0 1 {name=l60 lab=gnd}
 C {lab_pin.sym} 1260 -390 0 1 {name=l61 lab=gnd}
 C {lab_pin.sym} 1260 -420 0 1 {name=l62 lab=gnd}
-T {Powered from VOUT, so hold is 0 whenever VOUT is absent
-and a missing VOUT never holds the ring.} 1060 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 -420 0 0 {name=MH5 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 -450 0 1 {name=l77 lab=hold}
+C {lab_pin.sym} 1360 -420 0 0 {name=l78 lab=start}
+C {lab_pin.sym} 1400 -420 0 1 {name=l79 lab=gnd}
+C {lab_pin.sym} 1400 -390 0 1 {name=l80 lab=gnd}
+T {MH3 is a source follower, so hold rises to about 1.1 V, one
+threshold below VOUT: the hold gates in the ring see hold against
+a rail at -VIN and must stay under 1.98 V. Powered from VOUT, so
+hold is 0 whenever VOUT is absent and a missing VOUT never holds
+the ring. MH5 holds it at 0 through start, when VIN_A steps up
+and VOUT is still absent. Without it the step coupled hold to
+0.2 V, which turned the ring's run pull-down half on. L 0.5 um:
+at L 0.15 um these devices leaked 37 nA from a held VOUT at ff_hot.} 1060 -340 0 0 0.2 0.2 {}
 
 T {Wire load estimates} 1600 -600 0 0 0.3 0.3 {}
 C {capa.sym} 1640 -500 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
