@@ -95,10 +95,10 @@ C {lab_pin.sym} 1120 -1190 0 1 {name=l24 lab=vout_p}
 C {lab_pin.sym} 1120 -1130 0 1 {name=l25 lab=vout}
 C {lab_pin.sym} 1080 -1160 0 0 {name=l26 lab=swg}
 C {lab_pin.sym} 1120 -1160 0 1 {name=l27 lab=nw}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -1160 0 0 {name=MW1 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -1160 0 0 {name=MW1 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -1190 0 1 {name=l28 lab=vout}
 C {lab_pin.sym} 1240 -1160 0 0 {name=l29 lab=vout_p}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -1160 0 0 {name=MW2 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 -1160 0 0 {name=MW2 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 -1190 0 1 {name=l30 lab=vout_p}
 C {lab_pin.sym} 1360 -1160 0 0 {name=l31 lab=vout}
 N 1280 -1130 1400 -1130 {lab=nw}
@@ -121,9 +121,9 @@ T {MO1 opens with EN low and keeps a charged VOUT from draining
 back through the stopped pump. Its n-well (nw) follows the higher
 of VOUT and VOUT_P through MW1 and MW2, and the gate inverter runs
 from nw, so the switch is off with VGS = 0 whichever side is high.
-MW1 and MW2 are lvt: with VOUT and VOUT_P equal, their leakage keeps
-nw at the top. With standard devices nw sank 0.2 V and the p+ of MO1
-leaked 37 nA into it at ff_hot.} 1060 -1060 0 0 0.2 0.2 {}
+MW1 and MW2 are standard devices at L 1 um: with EN low the pump lets
+VOUT_P fall to about 0.5 V, and lvt ones leaked 200 nA from a held
+VOUT into it at ff_hot.} 1060 -1060 0 0 0.2 0.2 {}
 
 T {Start one-shot} 1060 -940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -840 0 0 {name=R1 L=800 model=res_high_po_0p35 mult=1 spiceprefix=X}
