@@ -17,6 +17,12 @@ vref  ref_s 0 {vref}
 rref  ref_s vref 1k
 xdut  vin vout en range vref 0 runt_top
 
+* VOUT, TAP and the pump nodes start charged for VOUT at 1.70 V, so every
+* corner reaches regulation within the run. The approach from
+* 1.70 V is the first crossing, at the pump's full rate.
+.ic v(vout)=1.70 v(xdut.vout_p)=1.70 v(xdut.xcore.v2a)=1.15 v(xdut.xcore.v2b)=1.15
++ v(xdut.xcore.v1a)=0.60 v(xdut.xcore.v1b)=0.60 v(xdut.tap)=0.567
+
 * load, a current sink that saturates below 0.1 V
 vload vout sink 0
 bload sink 0 i={iload}*(1-exp(-v(sink)/0.02))

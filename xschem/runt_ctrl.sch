@@ -29,18 +29,26 @@ C {sky130_fd_pr/nfet_01v8.sym} 500 -1160 0 0 {name=MA2 L=0.15 W=100 nf=1 mult=1 
 C {sky130_fd_pr/nfet_01v8.sym} 660 -1160 0 0 {name=MA3 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 360 -1190 680 -1190 {lab=vin}
 N 360 -1130 680 -1130 {lab=vina}
-N 320 -1160 320 -1120 {lab=en}
-N 480 -1160 480 -1120 {lab=en}
-N 640 -1160 640 -1120 {lab=en}
-N 320 -1120 640 -1120 {lab=en}
+N 320 -1160 320 -1120 {lab=en_gate}
+N 480 -1160 480 -1120 {lab=en_gate}
+N 640 -1160 640 -1120 {lab=en_gate}
+N 320 -1120 640 -1120 {lab=en_gate}
 C {lab_pin.sym} 360 -1190 0 0 {name=l1 lab=vin}
 C {lab_pin.sym} 680 -1130 0 1 {name=l2 lab=vina}
-C {lab_pin.sym} 320 -1120 0 0 {name=l3 lab=en}
+C {lab_pin.sym} 320 -1120 0 0 {name=l3 lab=en_gate}
 C {lab_pin.sym} 360 -1160 0 1 {name=l4 lab=gnd}
 C {lab_pin.sym} 520 -1160 0 1 {name=l5 lab=gnd}
 C {lab_pin.sym} 680 -1160 0 1 {name=l6 lab=gnd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -1160 0 0 {name=R3 L=400 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {lab_pin.sym} 800 -1190 0 0 {name=l81 lab=en}
+C {lab_pin.sym} 800 -1130 0 0 {name=l82 lab=en_gate}
+C {lab_pin.sym} 780 -1160 0 0 {name=l83 lab=gnd}
 T {3 x W 100 um, about 3 ohm: under 10 mV
-at the largest ring edge current.} 300 -1080 0 0 0.2 0.2 {}
+at the largest ring edge current. R3 (about
+370 kohm) feeds the S_A and S_B gates from EN,
+so the VIN_A ripple that couples into their
+gates is not drawn from the EN pin (14 nA of
+mean current at ff_hot without it, 1.4 nA with).} 300 -1080 0 0 0.2 0.2 {}
 
 T {S_B, VIN to VIN_B} 300 -980 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -880 0 0 {name=MB1 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -67,14 +75,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 660 -740 0 0 {name=MB7 L=0.15 W=100 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 820 -740 0 0 {name=MB8 L=0.15 W=100 nf=1 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 360 -770 840 -770 {lab=vinb_mid}
 N 360 -710 840 -710 {lab=vinb}
-N 320 -740 320 -700 {lab=en}
-N 480 -740 480 -700 {lab=en}
-N 640 -740 640 -700 {lab=en}
-N 800 -740 800 -700 {lab=en}
-N 320 -700 800 -700 {lab=en}
+N 320 -740 320 -700 {lab=en_gate}
+N 480 -740 480 -700 {lab=en_gate}
+N 640 -740 640 -700 {lab=en_gate}
+N 800 -740 800 -700 {lab=en_gate}
+N 320 -700 800 -700 {lab=en_gate}
 C {lab_pin.sym} 360 -770 0 0 {name=l14 lab=vinb_mid}
 C {lab_pin.sym} 840 -710 0 1 {name=l15 lab=vinb}
-C {lab_pin.sym} 320 -700 0 0 {name=l16 lab=en}
+C {lab_pin.sym} 320 -700 0 0 {name=l16 lab=en_gate}
 C {lab_pin.sym} 360 -740 0 1 {name=l17 lab=gnd}
 C {lab_pin.sym} 520 -740 0 1 {name=l18 lab=gnd}
 C {lab_pin.sym} 680 -740 0 1 {name=l19 lab=gnd}
@@ -212,6 +220,9 @@ C {lab_pin.sym} 1940 -470 0 0 {name=l70 lab=gnd}
 C {capa.sym} 2040 -500 0 0 {name=CW5 m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 2040 -530 0 0 {name=l71 lab=nw}
 C {lab_pin.sym} 2040 -470 0 0 {name=l72 lab=gnd}
+C {capa.sym} 2240 -500 0 0 {name=CW7 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 2240 -530 0 0 {name=l84 lab=en_gate}
+C {lab_pin.sym} 2240 -470 0 0 {name=l85 lab=gnd}
 C {capa.sym} 2140 -500 0 0 {name=CW6 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 2140 -530 0 0 {name=l73 lab=holdb}
 C {lab_pin.sym} 2140 -470 0 0 {name=l74 lab=gnd}
