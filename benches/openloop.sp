@@ -22,11 +22,12 @@ xdut  vin vout en range vref 0 runt_top
 vload vout sink 0
 bload sink 0 i={iload}*(1-exp(-v(sink)/0.02))
 
-* The pump settles over hundreds of microseconds from zero, so VOUT and the
-* inner pump nodes start below their expected steady state. Any part of the
-* approach left in the averaging window then reads low, never high.
-.ic v(vout)=1.6 v(xdut.xcore.v2a)=1.1 v(xdut.xcore.v2b)=1.1
-+ v(xdut.xcore.v1a)=0.65 v(xdut.xcore.v1b)=0.65
+* The pump settles over hundreds of microseconds from zero, so VOUT, TAP
+* and the pump nodes start near the expected steady state (1.9 to 2.2 V).
+* The measurement script prints nothing unless the last two windows of
+* twenty ring cycles agree within 5 mV.
+.ic v(vout)=1.9 v(xdut.vout_p)=1.9 v(xdut.xcore.v2a)=1.3 v(xdut.xcore.v2b)=1.3
++ v(xdut.xcore.v1a)=0.7 v(xdut.xcore.v1b)=0.7 v(xdut.tap)=0.633
 
 .control
 set num_threads=1

@@ -9,6 +9,8 @@ RUNT design failures
 Each entry is one failure met while the blocks were designed, with its cause
 and its fix, or its status where it is still open. The runs named here are
 scratch runs made while designing, at the corner given, and were not kept.
+Entries 2.1 to 2.10 and 4.1 to 4.5 belong to the first ring cell and control
+block, which the ring of section 2.11 and the control block of 4.6 replaced.
 
 1. Comparator and divider
 =========================
@@ -126,6 +128,89 @@ scratch runs made while designing, at the corner given, and were not kept.
    With S_B open, bank B is driven by the ring phases through its pfets and
    VIN_B floats to 0.17 V. Open.
 
+2.11 Ring rebuilt on one bootstrap pair a half
+   The first cell needed separate drive triplers, kick capacitors on the
+   rails and a forward body bias of VIN to run at all, and it never ran at
+   ss_cold. Three cells were built in parallel on the technique's structure
+   (D1 and D2 on one Cbp/Cbn pair, precharge on In+, nfet final pulls on the
+   positive phase) and each was run on its own ring, bank B and six pump
+   stages, with VOUT held at 1.80 V by a source (delivered current) or on
+   20 pF with a 1 uA sink from 0 V (start-up). The table below gives their
+   best sizes. Loss is the input power less 1.80 V times the delivered
+   current, per ring cycle.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cell
+        - tt, VIN 0.30 V
+        - ss_cold, 0.30 V
+        - ss_cold, 0.25 V
+        - ff_hot, 0.40 V
+        - MIM
+      * - A: plate and Mn1 nfets with a forward body bias held at 0.7 VIN
+          by poly dividers, D1 behind a slow pre-driver, start kick
+        - 2.37 MHz, 2.65 VIN, 7.4 uA, 7.5 pJ
+        - 0.78 MHz, 2.78 VIN, 2.0 uA, 10.1 pJ
+        - 0.11 MHz, 2.61 VIN, no current
+        - 9.6 MHz, 2.41 VIN, 42 uA, 20.1 pJ
+        - 726 pF
+      * - B: one plate under each capacitor, 100 kohm poly after the keeper
+          node with a latch at its far end, start kick
+        - 2.58 MHz, 2.66 VIN, 4.6 uA, 4.9 pJ
+        - 1.29 MHz, 2.52 VIN, 2.1 uA, 4.3 pJ
+        - decays from 1.94 to 1.3 VIN
+        - 5.1 MHz, 2.55 VIN, 13.6 uA, 17.0 pJ
+        - 724 pF
+      * - C: D1 and keeper as stacks of four 1 um devices, kick capacitor
+          on the output, no clamp
+        - 1.35 MHz, 2.59 VIN, 4.5 uA, 7.6 pJ
+        - 0.53 MHz, 2.72 VIN, 0.17 uA, 14.6 pJ
+        - decays to about 2 VIN
+        - 3.65 MHz, 2.37 VIN, 19.3 uA, 22.6 pJ
+        - 651 pF
+      * - Kept: B with a 20 um res_high_po clamp, hold gates and the hold
+          latches of 2.12
+        - 2.38 MHz, 2.69 VIN, 4.4 uA, 5.4 pJ
+        - 0.82 MHz, 2.70 VIN, 1.8 uA, 5.8 pJ
+        - 0.24 MHz, 2.65 VIN, 0.17 uA
+        - 7.0 MHz, 2.53 VIN, 18.9 uA, 16.1 pJ
+        - 724 pF
+
+   B held the swing at every corner at VIN 0.30 V with the least energy per
+   cycle, so it was kept. Its poly was res_xhigh_po, which the kit notes
+   advise against, and is res_high_po in the kept cell.
+
+2.12 Ring not frozen by hold
+   A hold that opens a pass pair in the phase line after the clamp left the
+   far-end latch of the sending cell holding the line. That latch runs on the
+   sender's rails, which move again when the sender's own D1 completes the
+   edge already in flight, and at ff_hot its lvt pfet (VIN of drive) flipped
+   the held line: ten to twelve phase edges in 6 us of hold at VIN 0.30 and
+   0.40 V. Moving the latch to the receiving cell's input held the ring but
+   halved the frequency at ss_cold (VOUT 0.5 V after 60 us). Kept: the
+   sender's latch pull-up is cut by hold, and a weak latch (0.42/1 um) on the
+   receiver's rails holds the input. No edge in 6 us of hold at tt, ss_cold
+   and ff_hot, and the ring restarts at full swing on the first edge.
+
+2.13 Pass nfet leaking in hold
+   The hold pass nfet's gate was pulled to GND in hold, which left it at VIN
+   of gate drive against a line at -VIN. Its gate is now pulled to the
+   half's own N_bn (MHD), so it is off with VGS of 0 or less.
+
+2.14 Ring collapsing at ff_hot, VIN 0.25 V (open)
+   At ff_hot and VIN 0.25 V the kept ring runs a few cycles after the start
+   kick and then settles at 1.5 to 1.6 VIN and about 1 MHz with its bottom
+   plates left 0.10 V above ground, and VOUT does not rise. Cell B fails the
+   same way, while A and C run there (2.2 and 2.3 VIN). Changing the clamp
+   (20 to 50 um), the kick pfets, the hold latches or Mp1 did not move it. The
+   cause is not found yet.
+
+2.15 Held pump drains VOUT at ff_hot (open)
+   With the ring held, about 1.1 uA flows back from VOUT through the stopped
+   pump at ff_hot, VIN 0.40 V (harness with VOUT held at 1.80 V), against a
+   budget of 100 nA. The lvt pump switches leak at VGS of 0 and 70 C.
+
 3. Pump stage
 =============
 
@@ -164,6 +249,46 @@ scratch runs made while designing, at the corner given, and were not kept.
    n-well on EN, and `make oneoff-r3` shows its junction 1.05 V forward at
    that moment.
 
+4.6 Control rebuilt with no supply from EN
+   The first block made a logic rail from EN and drove kick capacitors from
+   it, so EN delivered 8.4 uA. The new block has S_A and S_B, an output
+   switch, a start one-shot charged once by EN's rising edge, and hold as a
+   source follower of stop from VOUT.
+
+4.7 Held VOUT drained through the control block
+   With EN low and VOUT held at 1.80 V, the first new block drew 37 nA from
+   VOUT at ff_hot through hold buffers at L 0.15 um, and then 200 nA through
+   the lvt well selectors of the output switch, since VOUT_P falls to about
+   0.5 V with EN low. The buffers are L 0.5 um and the selectors standard
+   pfets at L 1 um: 2.5 nA at ff_hot.
+
+4.8 Output switch not closing at start-up
+   A standard pfet switch conducts only with VOUT_P about 1 V above its gate,
+   so at first VOUT lagged VOUT_P. It is kept, because an lvt switch leaks
+   microamps from a held VOUT at ff_hot, and VOUT catches up once VOUT_P
+   passes about 1 V.
+
+4.9 hold floating while VOUT is absent
+   hold is driven only from VOUT, so at cold start it floated, and the step
+   of VIN_A at EN rising coupled it to 0.2 V. That turned each half's run
+   pull-down half on, the ring collapsed into common mode and VOUT stayed at
+   0.1 V with a 1 uA load. An nfet gated by start holds hold at 0 through
+   the one-shot.
+
+4.10 hold too high for the ring's gates
+   hold at VOUT's level would put 2.3 V between a hold gate and a rail at
+   -0.40 V. A source follower gives hold about 1.1 to 1.4 V.
+
+4.11 EN current from ripple on the switch gates
+   The VIN_A ripple of the ring edges couples into the gates of S_A and S_B,
+   and the EN pin carried 14 nA of mean current at ff_hot in regulation. A
+   370 kohm poly in the gate line brings it to 1.4 nA.
+
+4.12 Start one-shot re-arming
+   The discharge of the delay node into EN through a standard nfet left it at
+   0.53 to 0.65 V, so after 0.2 us with EN low the next start pulse lasted
+   only 0.19 to 0.25 us. With an lvt diode it lasts 0.34 us.
+
 5. Benches
 ==========
 
@@ -195,3 +320,33 @@ scratch runs made while designing, at the corner given, and were not kept.
    trapezoidal run before that change gave 1.739 V. The two differences
    (wire load and method) were not separated, so the integration method was
    left unchanged until the ring's stiff rails are understood.
+
+5.6 Reverse charge counted in both directions
+   The first reverse-charge sum took the magnitude of each precharge
+   switch's current, so it counted all of the precharge. The ring bench now
+   splits the channel current by the sign of the switch's drain-source
+   voltage, and the first sign chosen for Mn1 was backwards: N_bn above
+   GND is its precharge, N_bn below GND is the reverse current.
+
+5.7 Residue read on the edge
+   The first residue read the lowest value of each interval on one side of
+   mid-level, which is the crossing point itself, so every run read about
+   VIN / 2. It is read at 80 % of each interval.
+
+5.8 Regulation not reached within the run at ss_cold
+   From a discharged circuit, ss_cold with 1 uA reached 1.80 V only at the
+   end of the 100 us run and range L only 0.93 V, so no hysteresis cycle was
+   measured. The regulation benches now start with VOUT, TAP and the pump
+   nodes charged for 1.70 V. A first try left TAP at 0, and the divider held
+   the first stop back to 1.98 V.
+
+5.9 Transients stopping with "timestep too small"
+   About one regulation run in ten stopped with "timestep too small", at
+   the comparator's VREF input, at the EN pin, at a ring cell's deep n-well
+   diode or at a phase line, at every corner. A shunt of 1 Tohm on every node,
+   a tighter reltol, trtol or abstol, or a smaller maximum step each moved
+   the stop to another time. Gear integration finished all but one of six
+   such runs with figures within 2 mV of the trapezoidal ones, and the last
+   one finished once EN, RANGE and VREF carried wire estimates for their
+   real length (40, 20 and 20 fF instead of 5, 3 and 5 fF). Every bench now
+   runs with Gear integration and the 1 Tohm shunt.

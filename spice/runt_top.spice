@@ -37,7 +37,9 @@ xcin9 vin gnd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 mult=1
 
 * wire load estimates
 * VOUT and VIN are wide straps over the whole block (about 400 um each),
-* the rest are short runs between neighbouring blocks.
+* and EN runs as far to S_A, S_B, the comparator and the divider. RANGE and
+* VREF reach half as far, and the rest are short runs between neighbouring
+* blocks.
 cwvout vout gnd 40f
 cwvin  vin  gnd 40f
 cwvoutp vout_p gnd 10f
@@ -45,8 +47,8 @@ cwvina vina gnd 20f
 cwvinb vinb gnd 20f
 cwtap  tap  gnd 2f
 cwstop stop gnd 3f
-cwen   en   gnd 5f
-cwrng  range gnd 3f
-cwvref vref gnd 5f
+cwen   en   gnd 40f
+cwrng  range gnd 20f
+cwvref vref gnd 20f
 
 .ends runt_top

@@ -44,15 +44,16 @@ T {W 4 um: half the PMOS width, matches its
 on-resistance at a gate drive of 3 VIN} 240 -180 0 0 0.2 0.2 {}
 
 T {--- flying caps ---} 760 -600 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -480 0 0 {name=C1 model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -480 0 0 {name=C1 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -510 0 0 {name=l17 lab=x}
 C {lab_pin.sym} 800 -450 0 0 {name=l18 lab=ckp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -480 0 0 {name=C2 model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -480 0 0 {name=C2 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 -510 0 0 {name=l19 lab=y}
 C {lab_pin.sym} 960 -450 0 0 {name=l20 lab=ckn}
-T {1.5 pF each. The flying caps load the bootstrap rails that
-D1 shares, so each extra pF costs clock swing; 1.2 pF cut the
-current delivered at tt by 15 %. The met3 plate (c1) faces the clock, so its
+T {2.2 pF each. The flying caps load the bootstrap rails that
+D1 shares, so each extra pF costs clock swing: 3 pF left 2.40 VIN
+at ff_hot, VIN 0.40 V. Against 1.5 pF, 2.2 pF gives 18 % more
+current at ss_cold. The met3 plate (c1) faces the clock, so its
 parasitic loads the driver and not the pumped node.} 760 -420 0 0 0.2 0.2 {}
 
 T {--- hi node cap ---} 1060 -600 0 0 0.25 0.25 {}
@@ -66,10 +67,10 @@ next DNW. C3 limits both well junctions to 0.26 V, except
 swing before RUN. Its met3 plate is on gnd, so no estimate.} 1060 -420 0 0 0.2 0.2 {}
 
 T {--- parasitic estimates ---} 760 -300 0 0 0.25 0.25 {}
-C {capa.sym} 800 -240 0 0 {name=CB1 m=1 value=14f lvs_ignore=open}
+C {capa.sym} 800 -240 0 0 {name=CB1 m=1 value=19f lvs_ignore=open}
 C {lab_pin.sym} 800 -270 0 0 {name=l21 lab=ckp}
 C {lab_pin.sym} 800 -210 0 0 {name=l22 lab=gnd}
-C {capa.sym} 900 -240 0 0 {name=CB2 m=1 value=14f lvs_ignore=open}
+C {capa.sym} 900 -240 0 0 {name=CB2 m=1 value=19f lvs_ignore=open}
 C {lab_pin.sym} 900 -270 0 0 {name=l23 lab=ckn}
 C {lab_pin.sym} 900 -210 0 0 {name=l24 lab=gnd}
 C {capa.sym} 1000 -240 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
@@ -78,7 +79,7 @@ C {lab_pin.sym} 1000 -210 0 0 {name=l26 lab=gnd}
 C {capa.sym} 1100 -240 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 1100 -270 0 0 {name=l27 lab=y}
 C {lab_pin.sym} 1100 -210 0 0 {name=l28 lab=gnd}
-T {CB: MIM bottom plate, 751 um2 and 110 um of met3
+T {CB: MIM bottom plate, 1089 um2 and 132 um of met3
 CW: wire load} 760 -180 0 0 0.2 0.2 {}
 
 T {--- well bias ---} 1540 -600 0 0 0.25 0.25 {}
