@@ -341,12 +341,13 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    the first stop back to 1.98 V.
 
 5.9 Transients stopping with "timestep too small"
-   About one regulation run in ten stopped with "timestep too small", at
-   the comparator's VREF input, at the EN pin, at a ring cell's deep n-well
-   diode or at a phase line, at every corner. A shunt of 1 Tohm on every node,
-   a tighter reltol, trtol or abstol, or a smaller maximum step each moved
-   the stop to another time. Gear integration finished all but one of six
-   such runs with figures within 2 mV of the trapezoidal ones, and the last
-   one finished once EN, RANGE and VREF carried wire estimates for their
-   real length (40, 20 and 20 fF instead of 5, 3 and 5 fF). Every bench now
-   runs with Gear integration and the 1 Tohm shunt.
+   About one regulation run in fifteen stopped with "timestep too small",
+   at the comparator's VREF input, at the EN pin, at a deep n-well diode or
+   at a phase line, at every corner, and a rerun with any small change
+   stopped somewhere else. The kit's ps2dn diodes (each printing "IKR too
+   small") are replaced by capacitance estimates, EN, RANGE and VREF carry
+   wire estimates for their real length (40, 20 and 20 fF), and every bench
+   runs with Gear integration, a 1 Tohm shunt on every node and tolerances
+   of 100 pA and 0.1 fC. Four runs that had stopped then finished, with
+   figures within 7 mV of those that had finished before. The tolerance
+   limits the nA figures (off_iin, off_iout, ien_na) to about 0.1 nA.

@@ -110,11 +110,12 @@ C {lab_pin.sym} 3220 -1210 0 0 {name=lP117 lab=gnd}
 C {capa.sym} 3380 -1240 0 0 {name=CWC_P m=1 value=5f footprint=1206 device="parasitic estimate" lvs_ignore=open}
 C {lab_pin.sym} 3380 -1270 0 0 {name=lP120 lab=cpp}
 C {lab_pin.sym} 3380 -1210 0 0 {name=lP121 lab=gnd}
-C {sky130_fd_pr/diode.sym} 3540 -1240 0 0 {name=DDNW_P model=model__parasitic__diode_ps2dn area=400 perim=80 spiceprefix=X lvs_ignore=open}
+C {capa.sym} 3540 -1240 0 0 {name=CDNW_P m=1 value=90f footprint=1206 device="parasitic estimate" lvs_ignore=open}
 C {lab_pin.sym} 3540 -1210 0 0 {name=lP124 lab=gnd}
 C {lab_pin.sym} 3540 -1270 0 0 {name=lP125 lab=nbp_p}
 T {Plate to substrate: 12.4 aF/um2 and 41 aF/um of
-met3 for a 120 um square.} 3100 -1160 0 0 0.2 0.2 {}
+met3 for a 120 um square. CDNW stands for the deep
+n-well junction: the kit's ps2dn diode stalled transients.} 3100 -1160 0 0 0.2 0.2 {}
 
 T {Half clocking pump B- (D2 on In+, precharge on In-)} 40 -420 0 0 0.4 0.4 {}
 
@@ -208,8 +209,9 @@ C {lab_pin.sym} 3220 -210 0 0 {name=lN117 lab=gnd}
 C {capa.sym} 3380 -240 0 0 {name=CWC_N m=1 value=5f footprint=1206 device="parasitic estimate" lvs_ignore=open}
 C {lab_pin.sym} 3380 -270 0 0 {name=lN120 lab=cpn}
 C {lab_pin.sym} 3380 -210 0 0 {name=lN121 lab=gnd}
-C {sky130_fd_pr/diode.sym} 3540 -240 0 0 {name=DDNW_N model=model__parasitic__diode_ps2dn area=400 perim=80 spiceprefix=X lvs_ignore=open}
+C {capa.sym} 3540 -240 0 0 {name=CDNW_N m=1 value=90f footprint=1206 device="parasitic estimate" lvs_ignore=open}
 C {lab_pin.sym} 3540 -210 0 0 {name=lN124 lab=gnd}
 C {lab_pin.sym} 3540 -270 0 0 {name=lN125 lab=nbp_n}
 T {Plate to substrate: 12.4 aF/um2 and 41 aF/um of
-met3 for a 120 um square.} 3100 -160 0 0 0.2 0.2 {}
+met3 for a 120 um square. CDNW stands for the deep
+n-well junction: the kit's ps2dn diode stalled transients.} 3100 -160 0 0 0.2 0.2 {}

@@ -268,12 +268,14 @@ C {lab_pin.sym} 3380 -1210 0 0 {name=lP121 lab=gnd}
 C {capa.sym} 3460 -1240 0 0 {name=CWR_P m=1 value=3f footprint=1206 device="parasitic estimate" lvs_ignore=open}
 C {lab_pin.sym} 3460 -1270 0 0 {name=lP122 lab=run_p}
 C {lab_pin.sym} 3460 -1210 0 0 {name=lP123 lab=gnd}
-C {sky130_fd_pr/diode.sym} 3540 -1240 0 0 {name=DDNW_P model=model__parasitic__diode_ps2dn area=400 perim=80 spiceprefix=X lvs_ignore=open}
+C {capa.sym} 3540 -1240 0 0 {name=CDNW_P m=1 value=90f footprint=1206 device="parasitic estimate" lvs_ignore=open}
 C {lab_pin.sym} 3540 -1210 0 0 {name=lP124 lab=gnd}
 C {lab_pin.sym} 3540 -1270 0 0 {name=lP125 lab=nbp_p}
 T {Plate to substrate: 12.4 aF/um2 and 41 aF/um of
 met3 for a 120 um square. The deep n-well under the
-N_bn p-well is tied to N_bp.} 3100 -1160 0 0 0.2 0.2 {}
+N_bn p-well is tied to N_bp, and CDNW stands for its
+junction to the substrate (about 400 um2): the kit's
+ps2dn diode stalled transients.} 3100 -1160 0 0 0.2 0.2 {}
 
 T {Half making Out- (D1 on In+, precharge on In-)} 40 -420 0 0 0.4 0.4 {}
 
@@ -518,12 +520,14 @@ C {lab_pin.sym} 3380 -210 0 0 {name=lN121 lab=gnd}
 C {capa.sym} 3460 -240 0 0 {name=CWR_N m=1 value=3f footprint=1206 device="parasitic estimate" lvs_ignore=open}
 C {lab_pin.sym} 3460 -270 0 0 {name=lN122 lab=run_n}
 C {lab_pin.sym} 3460 -210 0 0 {name=lN123 lab=gnd}
-C {sky130_fd_pr/diode.sym} 3540 -240 0 0 {name=DDNW_N model=model__parasitic__diode_ps2dn area=400 perim=80 spiceprefix=X lvs_ignore=open}
+C {capa.sym} 3540 -240 0 0 {name=CDNW_N m=1 value=90f footprint=1206 device="parasitic estimate" lvs_ignore=open}
 C {lab_pin.sym} 3540 -210 0 0 {name=lN124 lab=gnd}
 C {lab_pin.sym} 3540 -270 0 0 {name=lN125 lab=nbp_n}
 T {Plate to substrate: 12.4 aF/um2 and 41 aF/um of
 met3 for a 120 um square. The deep n-well under the
-N_bn p-well is tied to N_bp.} 3100 -160 0 0 0.2 0.2 {}
+N_bn p-well is tied to N_bp, and CDNW stands for its
+junction to the substrate (about 400 um2): the kit's
+ps2dn diode stalled transients.} 3100 -160 0 0 0.2 0.2 {}
 
 T {Release kick, shared by both halves} 3100 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3140 -600 0 0 {name=CK model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}

@@ -102,7 +102,7 @@ T {--- well diodes ---} 1540 -300 0 0 0.25 0.25 {}
 C {capa.sym} 1580 -200 0 0 {name=CD1 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 1580 -230 0 0 {name=l29 lab=dnw}
 C {lab_pin.sym} 1580 -170 0 0 {name=l30 lab=lo}
-C {sky130_fd_pr/diode.sym} 1700 -200 0 0 {name=D1 model=model__parasitic__diode_ps2dn area=80 perim=36 lvs_ignore=open spiceprefix=X}
+C {capa.sym} 1700 -200 0 0 {name=CD2 m=1 value=30f lvs_ignore=open}
 C {lab_pin.sym} 1700 -170 0 0 {name=l31 lab=gnd}
 C {lab_pin.sym} 1700 -230 0 0 {name=l32 lab=dnw}
 C {capa.sym} 1820 -200 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
@@ -111,7 +111,8 @@ C {lab_pin.sym} 1820 -170 0 0 {name=l42 lab=gnd}
 C {capa.sym} 1920 -200 0 0 {name=CN1 m=1 value=20f lvs_ignore=open}
 C {lab_pin.sym} 1920 -230 0 0 {name=l43 lab=hi}
 C {lab_pin.sym} 1920 -170 0 0 {name=l44 lab=gnd}
-T {D1: substrate to DNW, 80 um2 estimate.
+T {CD2: DNW to substrate (80 um2, 36 um) as a capacitance,
+because the kit's ps2dn diode stalled transients.
 CD1: p-well to DNW junction (30 um2) as a capacitance.
 CN1: PMOS n-well to substrate (80 um2) as a capacitance.
 The kit pw2dn diode is left out because its tiny series
