@@ -14,7 +14,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 # xschem needs its own folder under HOME, which CI leaves empty
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists sim test signoff clean oneoff-r2 oneoff-r3 oneoff-enpulse oneoff-dcstart
+.PHONY: all netlists sim test signoff clean oneoff-r2 oneoff-r3 oneoff-enpulse oneoff-dcstart figures
 
 all: netlists
 
@@ -51,18 +51,18 @@ signoff: netlists
 ONEOFF := benches/oneoff.toml
 
 oneoff-r2: netlists
-	for corner in tt ss_cold ff_hot; do signoff sim $(ONEOFF) r2 --corner $$corner || exit 1; done
+	for corner in tt ss_cold ff_hot; do signoff sim $(ONEOFF) r2 --corner $$corner --out build/oneoff/r2_$$corner || exit 1; done
 
 oneoff-enpulse: netlists
 	for bench in enpulse_0u2 enpulse_2u enpulse_20u; do \
-	  for corner in tt ss_cold; do signoff sim $(ONEOFF) $$bench --corner $$corner || exit 1; done; done
+	  for corner in tt ss_cold; do signoff sim $(ONEOFF) $$bench --corner $$corner --out build/oneoff/$${bench}_$$corner || exit 1; done; done
 
 oneoff-dcstart: netlists
-	for corner in tt ss_cold; do signoff sim $(ONEOFF) dcstart --corner $$corner || exit 1; done
+	for corner in tt ss_cold; do signoff sim $(ONEOFF) dcstart --corner $$corner --out build/oneoff/dcstart_$$corner || exit 1; done
 
 oneoff-r3: netlists build/oneoff/r3_stress.sp
-	signoff sim $(ONEOFF) r3 --corner ff_hot --at vdd=0.40
-	signoff sim $(ONEOFF) r3 --corner ss_cold --at vdd=0.25
+	signoff sim $(ONEOFF) r3 --corner ff_hot --at vdd=0.40 --out build/oneoff/r3_ff_hot
+	signoff sim $(ONEOFF) r3 --corner ss_cold --at vdd=0.25 --out build/oneoff/r3_ss_cold
 
 build/oneoff/r3_stress.sp: benches/oneoff/r3_stress.sp benches/devvolt.py $(NETLISTS) spice/runt_core.spice spice/runt_top.spice
 	mkdir -p build/oneoff
@@ -71,3 +71,8 @@ build/oneoff/r3_stress.sp: benches/oneoff/r3_stress.sp benches/devvolt.py $(NETL
 	  $(NETLISTS) spice/runt_core.spice spice/runt_top.spice > build/oneoff/r3_checks.ctl
 	cat benches/oneoff/r3_stress.sp build/oneoff/r3_checks.ctl > $@
 	printf '.endc\n.end\n' >> $@
+
+# ---- datasheet plots, from a whole sign-off run and make oneoff-r2 ----
+
+figures:
+	$(PYTHON) tools/plot_figures.py

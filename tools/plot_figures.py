@@ -3,12 +3,12 @@
 # plot_figures.py  datasheet plots from sign-off run tables
 # ----------------------------------------------------------------------------
 """Writes doc/fig_regulation.png from the tables that `signoff run` leaves,
-and doc/fig_ring.png from the table of `make oneoff-r2`.
+and doc/fig_ring.png from the tables of `make oneoff-r2` at three corners.
 
-    python3 tools/plot_figures.py [RUNS] [RING_RUN]
+    python3 tools/plot_figures.py [RUNS] [RING_RUNS]
 
-RUNS defaults to build/signoff/runt/spec and RING_RUN to
-build/signoff/oneoff.sim.r2/spec/r2/tt. Each plot names its run.
+RUNS defaults to build/signoff/runt/spec and RING_RUNS to build/oneoff.
+Each plot names its run.
 """
 
 import os
@@ -20,7 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 RUNS = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/runt/spec"
-RING_RUN = sys.argv[2] if len(sys.argv) > 2 else "build/signoff/oneoff.sim.r2/spec/r2/tt"
+RING_RUNS = sys.argv[2] if len(sys.argv) > 2 else "build/oneoff"
 CASES = [("tt_iload_1e-06_range_1_vdd_0.3", "tt, VIN 0.30 V, 1 uA, range H"),
          ("ff_hot_iload_0_range_1_vdd_0.4", "ff_hot, VIN 0.40 V, no load, range H")]
 
@@ -48,22 +48,24 @@ figure.tight_layout()
 figure.savefig("doc/fig_regulation.png", dpi=90)
 print("wrote doc/fig_regulation.png")
 
-data = table(os.path.join(RING_RUN, "r2.dat"))
-time = data["time"] * 1e6
-window = (time > 1.5) & (time < 6.0)
-figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-axes[0].plot(time[window], data["p1p"][window], label="P1+")
-axes[0].plot(time[window], data["p1n"][window], label="P1-")
-axes[0].plot(time[window], data["run"][window], label="RUN", linewidth=0.6)
-axes[0].set_ylabel("V")
-axes[0].set_title("oneoff r2, schematic, tt, VIN 0.30 V: ring phases of cell 1", fontsize=9)
-axes[0].legend(loc="upper right", fontsize=8)
-axes[1].plot(time[window], data["nbp"][window], label="N_bp (Out+ half)")
-axes[1].plot(time[window], data["nbn"][window], label="N_bn (Out+ half)")
-axes[1].plot(time[window], data["clock"][window], label="pump clock CA1+", linewidth=0.6)
-axes[1].set_ylabel("V")
-axes[1].set_xlabel("time (us), EN rises at 1 us")
-axes[1].legend(loc="upper right", fontsize=8)
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+figure, axes = plt.subplots(len(CORNERS), 1, figsize=(7, 7))
+for axis, corner in zip(axes, CORNERS):
+    data = table(os.path.join(RING_RUNS, f"r2_{corner}", "spec", "r2", corner, "r2.dat"))
+    time = data["time"] * 1e6
+    edges = np.nonzero((data["start"][:-1] >= 0.5) & (data["start"][1:] < 0.5))[0]
+    release = time[edges[0]] if len(edges) else 1.0
+    window = (time > release - 0.3) & (time < release + 4.0)
+    axis.plot(time[window], data["p1p"][window], label="P1+")
+    axis.plot(time[window], data["p1n"][window], label="P1-")
+    axis.plot(time[window], data["nbp"][window], label="N_bp", linewidth=0.6)
+    axis.plot(time[window], data["nbn"][window], label="N_bn", linewidth=0.6)
+    axis.plot(time[window], data["start"][window], label="start", linewidth=0.6, color="grey")
+    axis.set_ylim(-0.5, 1.0)
+    axis.set_ylabel("V")
+    axis.set_title(f"oneoff r2, schematic, {corner}, VIN 0.30 V: cell 1 from all nodes at 0", fontsize=9)
+    axis.legend(loc="upper right", fontsize=7, ncol=5)
+axes[-1].set_xlabel("time (us)")
 figure.tight_layout()
 figure.savefig("doc/fig_ring.png", dpi=90)
 print("wrote doc/fig_ring.png")

@@ -149,21 +149,48 @@ C {lab_pin.sym} 1360 -810 0 1 {name=l45 lab=en}
 C {lab_pin.sym} 1360 -840 0 1 {name=l46 lab=gnd}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -880 0 0 {name=MS1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 -800 0 0 {name=MS2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1500 -850 1500 -840 {lab=start}
-N 1500 -840 1500 -830 {lab=start}
+N 1500 -850 1500 -840 {lab=sa}
+N 1500 -840 1500 -830 {lab=sa}
 N 1460 -880 1460 -840 {lab=dly}
 N 1460 -840 1460 -800 {lab=dly}
 C {lab_pin.sym} 1500 -910 0 1 {name=l47 lab=en}
 C {lab_pin.sym} 1500 -880 0 1 {name=l48 lab=en}
 C {lab_pin.sym} 1460 -840 0 0 {name=l49 lab=dly}
-C {lab_pin.sym} 1500 -840 0 1 {name=l50 lab=start}
+C {lab_pin.sym} 1500 -840 0 1 {name=l50 lab=sa}
 C {lab_pin.sym} 1500 -770 0 1 {name=l51 lab=gnd}
 C {lab_pin.sym} 1500 -800 0 1 {name=l52 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -880 0 0 {name=MS3 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -800 0 0 {name=MS4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1580 -880 1580 -840 {lab=sa}
+N 1580 -840 1580 -800 {lab=sa}
+N 1500 -840 1580 -840 {lab=sa}
+N 1620 -850 1620 -840 {lab=sb}
+N 1620 -840 1620 -830 {lab=sb}
+C {lab_pin.sym} 1620 -840 0 1 {name=l86 lab=sb}
+C {lab_pin.sym} 1620 -910 0 1 {name=l87 lab=en}
+C {lab_pin.sym} 1620 -880 0 1 {name=l88 lab=en}
+C {lab_pin.sym} 1620 -770 0 1 {name=l89 lab=gnd}
+C {lab_pin.sym} 1620 -800 0 1 {name=l90 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -880 0 0 {name=MS5 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 -800 0 0 {name=MS6 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1700 -880 1700 -840 {lab=sb}
+N 1700 -840 1700 -800 {lab=sb}
+N 1620 -840 1700 -840 {lab=sb}
+N 1740 -850 1740 -840 {lab=start}
+N 1740 -840 1740 -830 {lab=start}
+C {lab_pin.sym} 1740 -840 0 1 {name=l91 lab=start}
+C {lab_pin.sym} 1740 -910 0 1 {name=l92 lab=en}
+C {lab_pin.sym} 1740 -880 0 1 {name=l93 lab=en}
+C {lab_pin.sym} 1740 -770 0 1 {name=l94 lab=gnd}
+C {lab_pin.sym} 1740 -800 0 1 {name=l95 lab=gnd}
 T {R1 (about 0.74 Mohm) and C1 (1.6 pF) hold start at EN's level for
 about 0.8 us after EN rises, long after VIN_A has settled. The only
-charge EN delivers is C1's, once. MD1 (lvt) dumps dly into EN when EN falls,
-leaving about 0.5 V, so start lasts 0.34 us even after 0.2 us low. MS1 is wide so that start
-follows a falling EN through its channel, not its n-well junction.} 1060 -740 0 0 0.2 0.2 {}
+charge EN delivers is C1's and the three stages' gates, once. MD1 (lvt)
+dumps dly into EN when EN falls, leaving about 0.5 V, so start lasts
+0.34 us even after 0.2 us low. Three stages give start a fall of a few
+ns, which the ring's release kick needs: with one stage it fell in
+0.5 us and the ring crept for 14 us at ss_cold. Each pfet sits on EN,
+so its node follows a falling EN through its channel.} 1060 -740 0 0 0.2 0.2 {}
 
 T {Hold, stop shifted down from VOUT} 1060 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=MH1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -220,6 +247,12 @@ C {lab_pin.sym} 1940 -470 0 0 {name=l70 lab=gnd}
 C {capa.sym} 2040 -500 0 0 {name=CW5 m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 2040 -530 0 0 {name=l71 lab=nw}
 C {lab_pin.sym} 2040 -470 0 0 {name=l72 lab=gnd}
+C {capa.sym} 2340 -500 0 0 {name=CW8 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2340 -530 0 0 {name=l96 lab=sa}
+C {lab_pin.sym} 2340 -470 0 0 {name=l97 lab=gnd}
+C {capa.sym} 2440 -500 0 0 {name=CW9 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2440 -530 0 0 {name=l98 lab=sb}
+C {lab_pin.sym} 2440 -470 0 0 {name=l99 lab=gnd}
 C {capa.sym} 2240 -500 0 0 {name=CW7 m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 2240 -530 0 0 {name=l84 lab=en_gate}
 C {lab_pin.sym} 2240 -470 0 0 {name=l85 lab=gnd}
