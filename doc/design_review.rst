@@ -11,12 +11,16 @@ RUNT design review table
 
 The plan was reviewed by reading and hand calculation before any design work
 (findings R1 to R6 and m1 to m5), and a second reading of the plan and the
-specification added cases S1 to S3. The table in section 2 gives each case,
-its severity, the fix or the reason for none, the run or row that covers it,
-and the result so far. Every result is from the schematic (xschem leaves with
-estimated parasitics), and the figures come from one whole `signoff run
-signoff/runt.toml` and from `make oneoff-r2` and `make oneoff-r3`, all at the
-typical corner unless a corner is named.
+specification added cases N1 to N3. The first cut was then rerun at three
+corners and the revised plan read twice more (cases S1 to S9, P1 to P5 and
+Q1 to Q5, section 3). The tables give each case, its severity, the fix or
+the reason for none, the run or row that covers it, and the result so far.
+Every result is from the schematic (xschem leaves with estimated
+parasitics). The figures of section 3 come from the last whole `signoff run
+signoff/runt.toml` and from `make oneoff-r2`, `make oneoff-enpulse`, `make
+oneoff-dcstart` and `make oneoff-r3`. Section 2 keeps the first cut's
+results where the ring and control block of section 3 have not been judged
+against a case again.
 
 2. Findings
 ===========
@@ -136,7 +140,7 @@ The findings and their state are listed below.
      - At tt the well selector holds the DNW above the p-well. The block
        runs showed 0.36 V forward at ss_cold, VIN 0.40 V, with clocks held
        at full swing before RUN, which is open.
-   * - S1
+   * - N1
      - Re-enable with VOUT still at 1.80 V: the comparator restarts from
        zero bias after RUN, so the pump can drive VOUT towards 4 V.
      - serious
@@ -149,7 +153,7 @@ The findings and their state are listed below.
        tt and 1.915 V at ff_hot, over 1.90 V from the same stop latency as R1.
        At ff_hot VOUT also leaks from 1.8 to 1.18 V back through the pump in
        the 20 us off.
-   * - S2
+   * - N2
      - The first overshoot after enable at VIN 0.40 V is excluded from every
        row.
      - serious
@@ -157,13 +161,127 @@ The findings and their state are listed below.
        the averages stay on settled cycles.
      - rows reg_h_max, reg_l_max, reg_mc_max
      - Fixed in the measurement; the rows are missed (see R1).
-   * - S3
+   * - N3
      - Forcing a fixed state at each stop adds up to three pump packets
        after RUN falls.
      - serious
      - Suggested: stop freezes each cell, and only EN low forces the start
        state.
      - rows reg_h_max, reg_mc_max
-     - Not fixed, and on the open list. RUN low still forces every cell, and
-       RUNB is the complement of the same RUN, so a freeze needs a third
-       control line.
+     - Fixed with the rebuilt ring: hold opens a pass pair in every phase
+       line and the ring freezes where it is (see S7 and Q3 in section 3).
+
+3. Findings on the first cut and the revised plan
+=================================================
+
+The cases of the second to fourth rounds that this work covers are listed
+below. P2, P3, P5, Q1, Q4, S4 and S5 concern the comparator, the divider and
+the re-enable latch, which are the next piece of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 18 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result so far
+   * - S1
+     - The ring collapses to 1.7 VIN and 1.7 MHz at tt and barely runs at
+       ss_cold.
+     - serious
+     - Rebuilt cell: one Cbp/Cbn pair a half (28.8 pF each) on split bottom
+       plates, nfet final pulls, no capacitor from a rail to another net,
+       no forward well bias, a 19 kohm poly after the keeper node.
+     - ring bench (swing_vin, residue_mv) at every corner; openloop;
+       function; startup_t90
+     - @S1@
+   * - S2
+     - The replica drivers had bootstrap capacitors of their own.
+     - serious
+     - D1 and D2 share each half's pair; bank B keeps its own pair.
+     - reading runt_btro_cell; every reg row at VIN 0.25 V
+     - Done in the schematic. VIN 0.25 V regulates only at tt with no
+       load (reg_h25_min, pending).
+   * - S3
+     - EN was a hidden supply (8.4 uA at tt).
+     - serious
+     - EN and RANGE drive gates only; the start one-shot charges once from
+       EN; hold comes from VOUT; pin_uw and pce_pct count every pin.
+     - row en_current (own, 10 nA); reg's pin_uw
+     - @S3@
+   * - S6
+     - The stopped pump and the disabled circuit drain VOUT.
+     - serious
+     - Output switch opened by EN low, with its well on the higher side.
+     - row off_iout (own, 20 nA at ff_hot); ring harness in hold
+     - @S6@
+   * - S7
+     - Overstress: stop at 2.11 V, a delay pfet's well 1 V forward.
+     - serious
+     - hold is a follower of stop at about 1.1 to 1.4 V; no delay device has
+       its well on a node that can fall below its drain.
+     - `make oneoff-r3` at ff_hot VIN 0.40 V and ss_cold VIN 0.25 V
+     - @S7@
+   * - S8
+     - Figures that were not what they said.
+     - serious
+     - Reverse charge split by the sign of each switch's drain-source
+       voltage; reenable prints only from a charged VOUT and prints
+       vout_min; every post checks the simulated length; off is a
+       transient; openloop judges its own drift.
+     - tests/test_measure.py (known answers in both directions, both
+       orders, short and garbled runs)
+     - Done: 42 cases pass.
+   * - S9
+     - The schematics were written by scripts kept in the project.
+     - serious
+     - tools/schgen and `make schematics` removed; the ring, bank B and
+       control sheets were redrawn by hand with titled groups, wires within
+       groups and notes beside unusual sizes.
+     - reading the .sch files
+     - Done for runt_btro_cell, runt_bankb_cell and runt_ctrl. The
+       comparator, divider and pump sheets keep their first layout, with
+       labels only and no wires.
+   * - P1
+     - A start from exact symmetry stays in common mode.
+     - serious
+     - The start state forces every cell's outputs to VIN_A and GND and
+       charges both capacitors of every half; its falling edge kicks the
+       plates.
+     - `make oneoff-r2` at every corner; startup_t90
+     - @P1@
+   * - P4
+     - Pfets cannot finish a pull to GND.
+     - serious
+     - Every bottom plate and N_bn ends its pull through an nfet on the
+       positive phase; pfets only assist.
+     - ring bench residue_mv
+     - @P4@
+   * - Q2
+     - A series resistor in D1 breaks the keeper's ratio across corners.
+     - serious
+     - The clamp is a poly after the keeper node, never in D1.
+     - function at every corner
+     - @Q2@
+   * - Q3
+     - One port cannot both freeze the ring and force the start state.
+     - serious
+     - Separate start and hold ports; hold opens the phase lines, and a
+       weak latch on the receiving cell's own rails holds each input.
+     - ring harness with hold (run while designing); reg rows
+     - No phase edge in 6 us of hold at tt, ss_cold and ff_hot, and the
+       first edge after hold is at full swing. reg at every corner cycles
+       cleanly (function met).
+   * - Q5
+     - The one-shot re-arms slowly after a short EN pulse.
+     - serious
+     - A diode from the delay node into EN, and three stages for a sharp
+       start edge.
+     - `make oneoff-enpulse` (0.2, 2 and 20 us low, tt and ss_cold)
+     - @Q5@
+
+The device-voltage one-off and the start from a DC point with EN tied high
+are reported in the rows S7 and P1.

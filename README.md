@@ -15,19 +15,27 @@ and III.
 ```
  VIN --+-- C_IN 20 pF
        |
-   runt_ctrl   S_A: VIN -> VIN_A (ring, bank A)      EN, RANGE (1.8 V logic)
-               S_B: VIN -> VIN_B (bank B)            RUN, RUNB (0 / about 1 V) to the ring
+   runt_ctrl   S_A: VIN -> VIN_A (ring, bank A)      EN, RANGE (1.8 V logic, gates only)
+               S_B: VIN -> VIN_B (bank B)            start: one-shot on EN rising
+               output switch VOUT_P -> VOUT          hold: stop shifted to about 1.1 V
        |                                                         ^ stop
    +-- runt_core ------------------------------------+           |
    | ring: 3 x runt_btro_cell, phases P1..P3 +/-     |      runt_comp <- VREF 0.60 V
    | bank B: 3 x runt_bankb_cell                     |           ^ TAP
-   | pump A: 3 x runt_pump_stage  VIN_A -> VOUT      |      runt_div (1/3)
-   | pump B: 3 x runt_pump_stage  VIN_B -> VOUT      |           |
-   +-------------------------------------------------+-- VOUT --+-- C_OUT 20 pF
+   | pump A: 3 x runt_pump_stage  VIN_A -> VOUT_P    |      runt_div (1/3)
+   | pump B: 3 x runt_pump_stage  VIN_B -> VOUT_P    |           |
+   +-------------------------------------------------+- VOUT_P -[switch]- VOUT -- C_OUT 20 pF
 ```
 
-The leaf cells are xschem schematics in `xschem/`, the two levels above them are SPICE in
-`spice/`, and every testbench is a plain ngspice deck in `benches/`.
+Each half of a ring cell is a voltage tripler with one Cbp/Cbn pair (28.8 pF each), whose rails
+feed both D1 (the next cell) and D2 (the replica driver of pump A). A 19 kohm poly after the
+keeper node paces each phase edge so that the bottom plates keep up at ss_cold. start holds
+both capacitors of every half charged to VIN_A, and its falling edge kicks the bottom plates so
+that the first edges already see 2 to 3 VIN of gate drive. hold opens a pass pair in each phase
+line, so the ring freezes where it is and restarts at full swing.
+
+The leaf cells are xschem schematics in `xschem/`, edited in xschem, the two levels above them
+are SPICE in `spice/`, and every testbench is a plain ngspice deck in `benches/`.
 
 ## 2. Pins
 
@@ -37,34 +45,45 @@ The pins of runt_top are listed below, all referred to GND, which is also the su
 |-------|-------------------|-------------------------------------------------------------------|
 | VIN   | 0.25 to 0.40 V    | thermoelectric input                                              |
 | VOUT  | 0 to 1.90 V       | regulated output, 20 pF on chip                                   |
-| EN    | 0 / 1.62 to 1.98 V| high runs the pump, low holds the ring and opens S_A and S_B      |
+| EN    | 0 / 1.62 to 1.98 V| high runs the pump, low opens S_A, S_B and the output switch      |
 | RANGE | 0 / 1.62 to 1.98 V| high selects range H (banks A and B), low range L (bank A)        |
 | VREF  | 0.60 V            | reference; 1.0 V holds the comparator to run (test condition)     |
 | GND   | 0                 | ground and substrate                                              |
 
 ## 3. Results
 
-The main figures are given below, each from the schematic (no block is drawn and no model is
-built yet) and from one whole `signoff run signoff/runt.toml` over the corners tt, ss_cold and
-ff_hot. The datasheet, `doc/datasheet.rst`, lists every row, and `signoff/pending` lists every
-row that is still open with its reason.
+The figures below come from the schematic (no block is drawn and no model is built yet), from
+one whole `signoff run signoff/runt.toml` over the corners tt, ss_cold and ff_hot, and, for the
+ring, from `make oneoff-r2` and the ring bench. The datasheet, `doc/datasheet.rst`, lists every
+row, and `signoff/pending` lists every row that is still open with its reason.
 
-| Figure                                           | Limit          | Result                     | Run, source              |
-|--------------------------------------------------|----------------|----------------------------|--------------------------|
-| VOUT average, tt, VIN 0.30 V, 1 uA (function_tt) | 1.75 to 1.85 V | 1.783 V, met               | reg, schematic           |
-| VOUT average at every corner (function)          | 1.75 to 1.85 V | no regulation at ss_cold   | reg, schematic           |
-| Start-up to 1.62 V, range H (startup_t90)        | 60 us          | 27.8 us at tt; none ss_cold| startup, schematic       |
-| Open loop, 2 uA (open_loop_vout)                 | 1.85 V         | 1.52 V at tt               | openloop, schematic      |
-| Regulated maximum, range H (reg_h_max)           | 1.90 V         | 1.986 V at ff_hot 0.40 V   | reg, schematic           |
-| EN low, VIN current (off_iin)                    | 50 nA          | 0.167 nA, met              | off, schematic           |
-| Idle input power (idle_pin)                      | 8 uW           | 7.44 uW, met               | reg, schematic           |
-| Comparator start-up, TAP forced (comp_startup)   | 1.50 V         | 1.367 V, met               | compstart, schematic     |
-| First stop through the divider (comp_startup_trip)| 1.75 to 1.85 V| 1.936 V at 1 V/us          | compstart, schematic     |
-| Ring frequency, tt, VIN 0.30 V                   | 5 MHz budget   | 1.72 MHz                   | ring, schematic          |
+| Figure                                            | Limit          | Result                                   | Run, source            |
+|---------------------------------------------------|----------------|------------------------------------------|------------------------|
+| VOUT average, VIN 0.30 V, 1 uA, range H (function)| 1.75 to 1.85 V | @FUNC@                                   | reg, schematic         |
+| Start-up to 1.62 V, range H (startup_t90)         | 60 us          | @T90@                                    | startup, schematic     |
+| Open loop, 2 uA (open_loop_vout)                  | 1.85 V         | @OL@                                     | openloop, schematic    |
+| Regulated maximum, range H (reg_h_max)            | 1.90 V         | @HMAX@                                   | reg, schematic         |
+| Regulated minimum, range H (reg_h_min)            | 1.70 V         | @HMIN@                                   | reg, schematic         |
+| EN low, VIN current (off_iin)                     | 50 nA          | @OFFIIN@                                 | off, schematic         |
+| EN low, current from a held VOUT (own row)        | 20 nA          | @OFFIOUT@                                | off, schematic         |
+| EN pin current in regulation (own row)            | 10 nA          | @IEN@                                    | reg, schematic         |
+| Idle input power, every pin (idle_pin)            | 8 uW           | @IDLE@                                   | reg, schematic         |
+| Comparator start-up, TAP forced (comp_startup)    | 1.50 V         | @CS@                                     | compstart, schematic   |
 
-This first cut does its job at the typical corner only. The ring runs on 6 pF ring capacitors and
-a forward body bias and does not start at ss_cold, and the comparator is far slower than its
-stop-latency budget, so most regulation rows are open.
+The ring, with the pump running open loop at 1 uA and VIN 0.30 V (ring bench, schematic), is
+given below. swing_vin is half the peak-to-peak of P3+ - P3- over VIN_A, which is 3 for an ideal
+tripler, and the plan's budget is 2.4.
+
+| Corner  | fosc_mhz | swing_vin | residue_mv | packet_mv | qrev_fc |
+|---------|----------|-----------|------------|-----------|---------|
+@RING@
+
+Charge flows back from VOUT through the held pump at about 1.1 uA at ff_hot, VIN 0.40 V (ring
+harness with VOUT held at 1.80 V, run while designing), against a budget of 100 nA; this is on
+the open list. Every pin that delivers power counts in pin_uw and pce_pct (VIN, EN, RANGE and
+VREF). The ring does not regulate at VIN 0.25 V with a load, and at ff_hot, VIN 0.25 V it
+collapses to about 1.5 VIN after start; the comparator's latency and lower trip at ff_hot leave
+the regulation extremes open. Both belong to the next piece of work.
 
 ## 4. Running it
 
@@ -81,8 +100,11 @@ make test    # netlists the schematics and runs the project's own tests
 ```
 
 `.ci/run` installs the packages, runs both, then `signoff run` on every configuration in
-`signoff/`, and prints the open list and the wall time. `make oneoff-r2` and `make oneoff-r3` run
-the two one-off checks of the design review at the typical corner.
+`signoff/`, and prints the open list and the wall time. The one-off checks of the design review
+run outside CI: `make oneoff-r2` (start from all nodes at 0, at three corners), `make
+oneoff-enpulse` (EN low for 0.2, 2 and 20 us during start-up), `make oneoff-dcstart` (EN tied
+high before VIN appears), and `make oneoff-r3` (device voltages at ff_hot, VIN 0.40 V and ss_cold,
+VIN 0.25 V). `make figures` redraws the datasheet plots from a whole run and `make oneoff-r2`.
 
 ## 5. Layout of the repository
 
@@ -93,5 +115,5 @@ the two one-off checks of the design review at the typical corner.
 | `benches/`   | ngspice testbenches, the measurement scripts and the one-off runs    |
 | `signoff/`   | sign-off configuration, the locked limits and the open list          |
 | `tests/`     | tests of the measurement scripts, with their cases                   |
-| `tools/`     | the scripts that first wrote the leaf schematics                     |
+| `tools/`     | the script that draws the datasheet plots                            |
 | `doc/`       | datasheet, design review table, design failures                      |
