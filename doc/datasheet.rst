@@ -11,17 +11,20 @@ RUNT step-up charge pump, SKY130 datasheet
 
 RUNT lifts a 0.25 to 0.40 V thermoelectric input to a regulated 1.80 V rail
 for loads up to 2 uA. A differential bootstrapped ring oscillator of three
-delay cells makes six phases, replica drivers clock two banks of three
-cross-coupled pump stages, and a self-biased hysteretic comparator powered
-from VOUT stops the ring when the divided output reaches a 0.60 V reference.
-EN powers the control logic and gates the input, and RANGE adds the second
-pump bank for loads above 0.5 uA. C_OUT (20 pF) and C_IN (20 pF) are on chip.
+delay cells makes six phases that swing from about -VIN to 2 VIN. In each
+half of a cell one pair of bootstrap capacitors feeds both the phase driver
+D1 and the replica driver D2, which clocks one of three cross-coupled pump
+stages. A second bank of bootstrap pairs and pump stages (bank B) is added
+in range H. A self-biased hysteretic comparator powered from VOUT holds the
+ring when the divided output reaches a 0.60 V reference. C_OUT (20 pF) and
+C_IN (20 pF) are on chip.
 
-Every figure in this datasheet comes from transistor-level simulation of the
-schematics, with junction areas, MIM bottom plates and wire loads estimated.
-No block is drawn yet, so no figure is extracted, and no figure comes from a
-model. This cut regulates at the typical corner, and most rows of the
-specification are still open (section 5).
+Every figure here comes from transistor-level simulation of the schematics,
+with junction areas, MIM bottom plates and wire loads estimated. No block is
+drawn and no model is built, so no figure is extracted or from a model. The
+figures of section 5 come from the `.ci/run` of a clean clone that closed
+this work (`signoff run signoff/runt.toml` over tt, ss_cold and ff_hot), and
+those of section 6 from the one-off runs named there.
 
 2. Pins
 =======
@@ -33,33 +36,40 @@ Pin       Range                Function
 ========  ===================  ==============================================
 VIN       0.25 to 0.40 V       thermoelectric input
 VOUT      0 to 1.90 V          regulated output
-EN        0 or 1.62 to 1.98 V  high runs the pump, low holds and isolates it
+EN        0 or 1.62 to 1.98 V  high runs the pump, low opens S_A, S_B and the
+                               output switch
 RANGE     0 or 1.62 to 1.98 V  high adds bank B (range H), low is range L
 VREF      0.60 V               reference; 1.0 V holds the comparator to run
 GND       0                    ground and substrate
 ========  ===================  ==============================================
 
+EN and RANGE drive gates only. The start one-shot charges once from EN's
+rising edge, and everything that switches in regulation runs from VIN or
+VOUT.
+
 3. Operation
 ============
 
-When EN rises, S_A connects VIN to the ring and bank A, and S_B adds bank B
-when RANGE is high. The control block makes a logic rail one threshold below
-EN (0.84 V at ss_cold to 1.18 V at ff_hot) and holds RUN low and RUNB high
-for about 1 us. While RUN is low, every ring cell forces Out+ high and Out-
-low and its rails are reset, so the ring starts in its differential mode.
-The release edges of RUN and RUNB kick the ring rails through small MIM
-capacitors, which gives the first edges a boosted swing.
+When EN rises, S_A connects VIN to the ring and bank A, S_B adds bank B when
+RANGE is high, and the output switch joins the pump output VOUT_P to VOUT.
+The start one-shot holds start at EN's level for about 0.8 us. While start
+is high, every half holds both its capacitors charged to VIN_A (N_bp at
+VIN_A over a grounded plate, N_bn at GND over a plate at VIN_A) and every
+cell's outputs are forced apart. When start falls, a small MIM couples its
+edge onto a kick node that drives every bottom plate at once, so the first
+edges already see 2 to 3 VIN of gate drive and the ring is at full swing
+within one cycle.
 
-Each ring cell holds two triplers per half. The ring tripler (D1, 6 pF
-bootstrap capacitors) drives the next cell only, and the drive tripler (D2,
-3 pF) drives a pump stage, so the pump charge does not load the ring rails.
-Precharge switches are gated by the cell input In+, not by the output.
+A 19 kohm poly after each cell's keeper node paces the phase edges, so that
+the bottom-plate drivers, which see only 2 VIN of drive, keep up at ss_cold.
+A weak latch at the far end squares the edge.
 
-The comparator compares TAP (VOUT / 3) with VREF. stop is masked while VOUT
-is below the comparator's supply-valid level (1.13 to 1.37 V) and pulls RUN
-low, which holds the ring. When VOUT falls by the hysteresis, RUN rises and
-the ring restarts. When EN falls, RUN falls, S_A and S_B open, and the
-comparator and divider turn off.
+The comparator compares TAP (VOUT / 3) with VREF. Its stop output is shifted
+down to hold (about 1.1 to 1.4 V) by a source follower from VOUT. hold opens
+a pass pair in every phase line, so the ring freezes where it is with its
+bootstrap capacitors charged, and it restarts at full swing when hold falls.
+When EN falls, S_A, S_B and the output switch open and the comparator and
+divider turn off.
 
 4. Blocks
 =========
@@ -70,105 +80,134 @@ cap_mim_m3_1 instance of the block.
 =================  =========  ========  =====================================
 Cell               MOSFETs    MIM (pF)  Role
 =================  =========  ========  =====================================
-runt_btro_cell     48         45.6      ring delay cell, hold and kick
-runt_bankb_cell    18         12.0      bank B drive triplers
-runt_pump_stage    6          8.0       cross-coupled stage, DNW selector
+runt_btro_cell     60         116.0     ring delay cell, start and hold
+runt_bankb_cell    20         115.2     bank B bootstrap pairs and drivers
+runt_pump_stage    6          6.4       cross-coupled stage, DNW selector
 runt_comp          44         0.05      comparator, start-up, supply mask
 runt_div           1          4.2       1/3 divider with speed-up caps
-runt_ctrl          25         3.6       power gates, RUN delay, logic rail
-runt_core          -          220.6     3 ring, 3 bank B, 6 pump stages
+runt_ctrl          28         1.6       switches, start one-shot, hold
+runt_core          -          731.7     3 ring, 3 bank B, 6 pump stages
 =================  =========  ========  =====================================
 
 5. Electrical characteristics
 =============================
 
-The table gives each row of the specification with its limit and the worst
-figure of the whole `signoff run signoff/runt.toml`, over the corners tt
-(27 C), ss_cold (0 C, res and cap high) and ff_hot (70 C, res and cap low),
-all from the schematic. "Met" means met at every corner and condition of
-the row.
+The table gives each row of the specification and of the project with its
+limit and the worst figure over every corner and condition of the row, from
+the schematic. "Met" means met at every corner and condition of the row.
 
-==================  ===================  ===========================  ========
-Row                 Limit                Worst figure                 Status
-==================  ===================  ===========================  ========
-function_tt         1.75 to 1.85 V       1.783 V (tt)                 met
-function            1.75 to 1.85 V       no regulation at ss_cold     open
-open_loop_vout      >= 1.85 V            0.04 V ss_cold, 1.52 V tt    open
-pce_range_l         >= 15 %              3.1 % ff_hot, none at tt     open
-startup_t90         <= 60 us             27.8 us tt, ss_cold none     open
-reg_h_min           >= 1.70 V            1.643 V (ff_hot, 2 uA)       open
-reg_h_max           <= 1.90 V            1.986 V (ff_hot, 0.40 V)     open
-reg_h25_min/max     1.70 to 1.90 V       no regulation at 0.25 V      open
-reg_l_min           >= 1.70 V            1.679 V (ff_hot, 0.30 V)     open
-reg_l_max           <= 1.90 V            1.951 V (ff_hot, 0.40 V)     open
-reg_mc_max          <= 1.90 V            1.964 V (sample 10)          open
-reg_mc_min_030      >= 1.70 V            no regulation at 2 uA        open
-reg_mc_min_025      >= 1.70 V            no regulation at 0.25 V      open
-off_iin             <= 50 nA             0.167 nA (ff_hot, 0.40 V)    met
-idle_pin            <= 8 uW              7.44 uW (tt, range L)        met
-comp_startup        <= 1.50 V            1.367 V (ss_cold)            met
-comp_startup_trip   1.75 to 1.85 V       1.936 V (tt, 1 V/us)         open
-model_vout          <= 5 %               model not built              open
-reenable_max        <= 1.90 V            1.915 V (ff_hot, 0.40 V)     open
-==================  ===================  ===========================  ========
+==================  ===================  ===================================  ========
+Row                 Limit                Worst figure                         Status
+==================  ===================  ===================================  ========
+function_tt         1.75 to 1.85 V       1.793 V                              met
+function            1.75 to 1.85 V       1.776 V (ff_hot)                     met
+open_loop_vout      >= 1.85 V            2.130 V ff_hot; ss_cold not settled  open
+pce_range_l         >= 15 %              16.7 % tt; no figure ss_cold, ff_hot open
+startup_t90         <= 60 us             32.2 us (ss_cold)                    met
+reg_h_min           >= 1.70 V            1.676 V (ff_hot 0.30 V, 2 uA)        open
+reg_h_max           <= 1.90 V            1.907 V (ff_hot 0.40 V, 1 uA)        open
+reg_h25_min/max     1.70 to 1.90 V       regulates at tt, no load, only       open
+reg_l_min           >= 1.70 V            1.672 V (tt 0.30 V, 0.5 uA)          open
+reg_l_max           <= 1.90 V            1.866 V; 0.25 V does not regulate    open
+reg_mc_max          <= 1.90 V            1.920 V (worst of ten samples)       open
+reg_mc_min_030      >= 1.70 V            1.708 V, one sample stopped          open
+reg_mc_min_025      >= 1.70 V            no regulation at 0.25 V, 1 uA        open
+off_iin             <= 50 nA             0.29 nA (ff_hot, 0.40 V)             met
+idle_pin            <= 8 uW              2.30 uW (range L)                    met
+comp_startup        <= 1.50 V            1.353 V (ss_cold)                    met
+comp_startup_trip   1.75 to 1.85 V       1.932 V (tt, 1 V/us)                 open
+model_vout          <= 5 %               model not built                      open
+en_current          <= 10 nA             1.0 nA (ff_hot)                      met
+off_iout            <= 20 nA             2.6 nA (ff_hot)                      met
+reenable_max        <= 1.90 V            1.899 V (tt, ff_hot); 1.905 V before open
+==================  ===================  ===================================  ========
 
-The last row, reenable_max, is the project's own: after regulation, EN is
-low for 20 us and high again with VOUT still charged, and VOUT must stay at
-or under 1.90 V.
-
-The reported rows, which gate nothing, are given below.
+en_current, off_iout and reenable_max are the project's own rows. The
+reported rows, which gate nothing, are given below.
 
 =================  ==========================================================
 Row                Figure
 =================  ==========================================================
-pce_range_h        no regulation at tt, VIN 0.30 V, 2 uA
-low_vin_start      VOUT 0.27 V after 70 us at VIN 0.20 V (tt), 0.8 V asked
-reverse_charge     9.9 pC per ring cycle (tt), summed over 36 precharge
-                   switches while VOUT still climbs; the ring does not run at
-                   ss_cold
+pce_range_h        33.2 % at tt, VIN 0.30 V, 2 uA
+low_vin_start      the ring does not start at VIN 0.20 V (VOUT under 10 mV)
+reverse_charge     3.26 pC per ring cycle at tt, 2.77 at ss_cold, 7.56 at
+                   ff_hot: the channel charge of the 24 precharge switches
+                   that flows against the boost, split by the sign of each
+                   switch's drain-source voltage (measured, non-binding)
 core_area          not drawn yet
-output_noise       37.6 uV rms at tt, 73.5 uV at ff_hot, an estimate from
-                   .noise with the ring held and VOUT biased from the bench
-                   through 100 kohm (ngspice has no periodic noise analysis)
+output_noise       an estimate from .noise with the ring held and VOUT
+                   biased from the bench through 100 kohm (ngspice has no
+                   periodic noise analysis): 857 uV rms at tt, 37 uV at
+                   ss_cold, 75 uV at ff_hot; its operating point converged
+                   only through ngspice's transient fallback, so the tt
+                   figure is not trusted
 =================  ==========================================================
 
-Other figures from the same run at tt and VIN 0.30 V: the ring runs at
-1.72 MHz, open loop at 2 uA draws 44 uA from VIN, and with EN low and VOUT
-held at 1.80 V the operating point draws 274 nA from VOUT at tt, against a
-goal of 20 nA. In the reenable bench at ff_hot, VOUT falls from 1.8 to
-1.18 V in 20 us with EN low, which is about 600 nA, most of it back through
-the pump.
+6. Ring
+=======
 
-Open loop (VREF 1.0 V) is a test condition only. It puts up to 1.99 V on
-VOUT at ff_hot with 2 uA, and more with less load, on blocks rated for
-1.98 V between terminals.
+The ring figures with the pump running open loop at 1 uA, VIN 0.30 V, VOUT
+starting near 1.8 V (ring bench, the same run) are given below. swing_vin is
+half the peak-to-peak of P3+ - P3- over VIN_A, 3 for an ideal tripler.
+residue_mv is what a bottom plate or N_bn holds after its edge, and
+packet_mv the largest step of VOUT on one edge.
 
-6. Waveforms
-============
+=========  ========  =========  ==========  =========
+Corner     fosc MHz  swing_vin  residue mV  packet mV
+=========  ========  =========  ==========  =========
+tt         2.56      2.77       11.1        9.7
+ss_cold    0.84      2.72       11.6        18.9
+ff_hot     4.63      2.63       11.8        6.9
+=========  ========  =========  ==========  =========
 
-The figure below shows VOUT and stop in the reg bench, from a discharged
-circuit, at tt (VIN 0.30 V, 1 uA) and at ff_hot (VIN 0.40 V, no load). At
-tt the loop cycles between about 1.72 and 1.83 V. At ff_hot every cycle
-overshoots to about 1.98 V, because the comparator takes 140 to 250 ns to
-assert stop.
-
-.. image:: fig_regulation.png
-
-The next figure shows the phases of ring cell 1 and the rails of its Out+
-half in `make oneoff-r2` at tt, VIN 0.30 V, from all nodes at 0. The ring is
-differential and starts at once when RUN rises, but the phases swing only
--0.1 to 0.45 V and the rails only about -0.1 to 0.1 V and 0.25 to 0.43 V,
-well short of -VIN to 2 VIN.
+From all nodes at 0 and with no mismatch (`make oneoff-r2`), the ring is at
+2.4 VIN or more 0.07, 0.78 and 0.09 cycles after start falls at tt, ss_cold
+and ff_hot. The figure below shows cell 1 in those runs.
 
 .. image:: fig_ring.png
 
-7. Limitations of this cut
-==========================
+With EN low for 0.2, 2 or 20 us during start-up (`make oneoff-enpulse`),
+every rise asserts start again for 0.26 to 0.91 us and the ring is at full
+swing 0.03 us (tt) and 0.22 to 0.27 us (ss_cold) after it falls. With EN
+tied high before VIN appears (`make oneoff-dcstart`), the ring reaches full
+swing 126 us after VIN has settled at tt and does not start within 135 us at
+ss_cold. At ff_hot and VIN 0.25 V the ring collapses to about 1.5 VIN after
+the start kick, so VIN 0.25 V does not regulate there.
 
-The lvt nfet at L 0.35 um carries about 1.7 nA/um at 0.30 V of gate drive,
-some 200 times less than the lvt pfet. The ring therefore runs only with
-6 pF ring capacitors, a forward body bias of VIN on its bottom-plate
-inverters, and a kick at release, and it does not start at ss_cold. The
-comparator is 7 to 12 times slower than the stop-latency budget, so
-regulation overshoots at high VIN. The pump, ring and comparator all need
-another design pass before the corners can close.
+7. Regulation
+=============
+
+The figure below shows VOUT and stop in the reg bench of the same run, at tt
+(VIN 0.30 V, 1 uA) and ff_hot (VIN 0.40 V, no load). The bench starts with
+VOUT at 1.70 V, so every corner regulates within its 100 us.
+
+.. image:: fig_regulation.png
+
+About 1.1 uA flows back from VOUT through the held pump at ff_hot, VIN
+0.40 V (ring harness, VOUT held at 1.80 V, run while designing), against a
+budget of 100 nA. When EN rises again after 20 us low, the output switch
+joins VOUT to a pump output that has discharged, and VOUT falls to 0.79 V at
+tt.
+
+8. Device voltages and test conditions
+======================================
+
+`make oneoff-r3` runs start-up, two holds and EN low. At ss_cold, VIN
+0.25 V, no two terminals exceed 1.68 V, but the pump p-wells reach 0.60 V
+forward during transfers. At ff_hot, VIN 0.40 V, the output switch and its
+gate inverter see 2.07 V gate to body while VOUT_P overshoots, the start
+stage 2.04 V, and the pump p-wells 0.58 V forward. Both are open.
+
+Open loop (VREF 1.0 V) is a test condition only. It puts up to 2.34 V on
+VOUT at tt with 2 uA, and more with less load, on blocks rated for 1.98 V
+between terminals.
+
+9. Open items
+=============
+
+The open list is `signoff/pending`. In short: the comparator's latency and
+lower trip set the regulation extremes and the mismatch maximum; the pump
+delivers too little at ss_cold for open loop at 2 uA and for range L at
+0.5 uA; VIN 0.25 V does not regulate with load; the re-enable latch, the
+model, the drawn core and the planted faults are not built; the crossings
+have not been run.

@@ -197,7 +197,10 @@ the re-enable latch, which are the next piece of work.
        no forward well bias, a 19 kohm poly after the keeper node.
      - ring bench (swing_vin, residue_mv) at every corner; openloop;
        function; startup_t90
-     - @S1@
+     - Ring bench, last whole run: swing_vin 2.77 (tt), 2.72 (ss_cold) and
+       2.63 (ff_hot) at 2.56, 0.84 and 4.63 MHz, residue 11 to 12 mV.
+       function met at every corner (worst 1.776 V, ff_hot). Open loop at
+       2 uA: 2.337 V tt, 2.130 V ff_hot, ss_cold not settled (pending).
    * - S2
      - The replica drivers had bootstrap capacitors of their own.
      - serious
@@ -211,20 +214,28 @@ the re-enable latch, which are the next piece of work.
      - EN and RANGE drive gates only; the start one-shot charges once from
        EN; hold comes from VOUT; pin_uw and pce_pct count every pin.
      - row en_current (own, 10 nA); reg's pin_uw
-     - @S3@
+     - en_current met: 1.0 nA worst (ff_hot), after a 370 kohm gate line
+       into S_A and S_B took it from 14 nA. idle_pin counts every pin:
+       2.30 uW (range L, tt).
    * - S6
      - The stopped pump and the disabled circuit drain VOUT.
      - serious
      - Output switch opened by EN low, with its well on the higher side.
      - row off_iout (own, 20 nA at ff_hot); ring harness in hold
-     - @S6@
+     - off_iout met: 2.6 nA at ff_hot (200 nA before the well selectors
+       were standard pfets). Back-flow through the held pump is still about
+       1.1 uA at ff_hot, VIN 0.40 V (pending, held_pump_backflow).
    * - S7
      - Overstress: stop at 2.11 V, a delay pfet's well 1 V forward.
      - serious
      - hold is a follower of stop at about 1.1 to 1.4 V; no delay device has
        its well on a node that can fall below its drain.
      - `make oneoff-r3` at ff_hot VIN 0.40 V and ss_cold VIN 0.25 V
-     - @S7@
+     - Fails. ff_hot VIN 0.40 V: 2.07 V gate to body on the output switch
+       and its gate inverter while VOUT_P overshoots, 2.04 V on the start
+       stage, pump p-wells 0.58 V forward during transfers, EN-gated devices
+       at 1.982 V from EN's 1.98 V. ss_cold VIN 0.25 V: every pair under
+       1.68 V, pump p-wells 0.60 V forward (pending, device_voltage).
    * - S8
      - Figures that were not what they said.
      - serious
@@ -252,20 +263,27 @@ the re-enable latch, which are the next piece of work.
        charges both capacitors of every half; its falling edge kicks the
        plates.
      - `make oneoff-r2` at every corner; startup_t90
-     - @P1@
+     - `make oneoff-r2` from all nodes at 0 with no mismatch: |P3+ - P3-|
+       reaches 2.4 VIN 0.07 (tt), 0.78 (ss_cold) and 0.09 (ff_hot) ring
+       cycles after start falls, and runs at 2.65, 2.69 and 2.43 VIN.
+       `make oneoff-dcstart` with EN tied high: full swing 126 us after VIN
+       has settled at tt; no start within 135 us at ss_cold, where only the
+       release kick starts the ring.
    * - P4
      - Pfets cannot finish a pull to GND.
      - serious
      - Every bottom plate and N_bn ends its pull through an nfet on the
        positive phase; pfets only assist.
      - ring bench residue_mv
-     - @P4@
+     - residue_mv 11.1 (tt), 11.6 (ss_cold) and 11.8 (ff_hot) in the last
+       whole run.
    * - Q2
      - A series resistor in D1 breaks the keeper's ratio across corners.
      - serious
      - The clamp is a poly after the keeper node, never in D1.
      - function at every corner
-     - @Q2@
+     - function met at every corner. The crossings were not run
+       (pending).
    * - Q3
      - One port cannot both freeze the ring and force the start state.
      - serious
@@ -281,7 +299,9 @@ the re-enable latch, which are the next piece of work.
      - A diode from the delay node into EN, and three stages for a sharp
        start edge.
      - `make oneoff-enpulse` (0.2, 2 and 20 us low, tt and ss_cold)
-     - @Q5@
+     - Each rise after 0.2, 2 and 20 us low asserts start again, for 0.26
+       to 0.91 us, and the ring is at full swing 0.03 us (tt) and 0.22 to
+       0.27 us (ss_cold) after start falls.
 
 The device-voltage one-off and the start from a DC point with EN tied high
 are reported in the rows S7 and P1.

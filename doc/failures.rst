@@ -179,7 +179,10 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
 
    B held the swing at every corner at VIN 0.30 V with the least energy per
    cycle, so it was kept. Its poly was res_xhigh_po, which the kit notes
-   advise against, and is res_high_po in the kept cell.
+   advise against, and is res_high_po in the kept cell. The table's cells
+   all have 1.5 pF flying caps; the kept cell's were then raised to 2.2 pF,
+   which gives 2.09 uA into 1.80 V at ss_cold, 0.30 V and 2.47 VIN at
+   ff_hot, 0.40 V, with 732 pF of MIM in the core.
 
 2.12 Ring not frozen by hold
    A hold that opens a pass pair in the phase line after the clamp left the
@@ -289,6 +292,20 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    0.53 to 0.65 V, so after 0.2 us with EN low the next start pulse lasted
    only 0.19 to 0.25 us. With an lvt diode it lasts 0.34 us.
 
+4.13 Start edge too slow for the release kick
+   With one inverting stage after the RC delay, start fell over 0.5 us, the
+   release kick moved the plates by a few tens of mV, and from all nodes at
+   0 the ring crept for 14 us at ss_cold before it ran. A 0.2 us EN pulse
+   then gave no start at all there. Three stages give start a fall of a few
+   ns: full swing within one cycle at ss_cold, and start-up to 1.62 V in
+   32 us instead of 47 us.
+
+4.14 VOUT pulled down at re-enable (open)
+   With EN low the pump output VOUT_P discharges, and when EN rises again
+   the output switch joins the charged VOUT to it: VOUT falls to 0.79 V at
+   tt and 1.44 V at ff_hot in the reenable bench. The switch should close
+   only once VOUT_P has caught up, which belongs with the re-enable latch.
+
 5. Benches
 ==========
 
@@ -351,3 +368,27 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    of 100 pA and 0.1 fC. Four runs that had stopped then finished, with
    figures within 7 mV of those that had finished before. The tolerance
    limits the nA figures (off_iin, off_iout, ien_na) to about 0.1 nA.
+
+6. Attempts on rows
+===================
+
+The recorded attempts on the rows that this work aimed at are listed below,
+each with what was changed and the figure it gave at the corner that limits
+the row.
+
+6.1 function (ss_cold, VIN 0.30 V, 1 uA)
+   First cut: the ring did not start, VOUT 0.05 V. Rebuilt ring, reg bench
+   from a discharged circuit: VOUT reached 1.80 V only at the end of the
+   100 us run, so no cycle was measured. Bench started with VOUT, TAP and
+   the pump nodes charged for 1.70 V: 1.788 V, met at every corner since.
+
+6.2 open_loop_vout (ss_cold, VIN 0.30 V, 2 uA)
+   First cut: 0.04 V, the ring stalled. Rebuilt ring with 1.5 pF flying
+   caps: settled at 1.11 V, where the pump delivers 2.3 uA. Flying caps of
+   2.2 pF: still rising 5.0 mV per twenty-cycle window at the end of 200 us,
+   so no figure; the ring harness gives 2.09 uA into 1.80 V with these caps,
+   against about 2.3 uA needed. Open.
+
+6.3 startup_t90 (ss_cold)
+   First cut: never reached 1.62 V. Rebuilt ring: 50.5 us, then 47.2 us with
+   2.2 pF flying caps, then 32.2 us with the sharp start edge. Met.

@@ -53,22 +53,22 @@ The pins of runt_top are listed below, all referred to GND, which is also the su
 ## 3. Results
 
 The figures below come from the schematic (no block is drawn and no model is built yet), from
-one whole `signoff run signoff/runt.toml` over the corners tt, ss_cold and ff_hot, and, for the
-ring, from `make oneoff-r2` and the ring bench. The datasheet, `doc/datasheet.rst`, lists every
+one whole `signoff run signoff/runt.toml` over the corners tt, ss_cold and ff_hot (the `.ci/run`
+of a clean clone that closed this work), and the ring figures from the ring bench of that run. The datasheet, `doc/datasheet.rst`, lists every
 row, and `signoff/pending` lists every row that is still open with its reason.
 
-| Figure                                            | Limit          | Result                                   | Run, source            |
-|---------------------------------------------------|----------------|------------------------------------------|------------------------|
-| VOUT average, VIN 0.30 V, 1 uA, range H (function)| 1.75 to 1.85 V | @FUNC@                                   | reg, schematic         |
-| Start-up to 1.62 V, range H (startup_t90)         | 60 us          | @T90@                                    | startup, schematic     |
-| Open loop, 2 uA (open_loop_vout)                  | 1.85 V         | @OL@                                     | openloop, schematic    |
-| Regulated maximum, range H (reg_h_max)            | 1.90 V         | @HMAX@                                   | reg, schematic         |
-| Regulated minimum, range H (reg_h_min)            | 1.70 V         | @HMIN@                                   | reg, schematic         |
-| EN low, VIN current (off_iin)                     | 50 nA          | @OFFIIN@                                 | off, schematic         |
-| EN low, current from a held VOUT (own row)        | 20 nA          | @OFFIOUT@                                | off, schematic         |
-| EN pin current in regulation (own row)            | 10 nA          | @IEN@                                    | reg, schematic         |
-| Idle input power, every pin (idle_pin)            | 8 uW           | @IDLE@                                   | reg, schematic         |
-| Comparator start-up, TAP forced (comp_startup)    | 1.50 V         | @CS@                                     | compstart, schematic   |
+| Figure                                            | Limit          | Result                                            | Run, source          |
+|---------------------------------------------------|----------------|---------------------------------------------------|----------------------|
+| VOUT average, VIN 0.30 V, 1 uA, range H (function) | 1.75 to 1.85 V | 1.793 V tt, 1.788 V ss_cold, 1.776 V ff_hot: met  | reg, schematic       |
+| Start-up to 1.62 V, range H (startup_t90)         | 60 us          | 10.1 us tt, 32.2 us ss_cold, 6.6 us ff_hot: met   | startup, schematic   |
+| Open loop, 2 uA (open_loop_vout)                  | 1.85 V         | 2.337 V tt, 2.130 V ff_hot; ss_cold not settled   | openloop, schematic  |
+| Regulated maximum, range H (reg_h_max)            | 1.90 V         | 1.907 V at ff_hot 0.40 V, 1 uA (open)             | reg, schematic       |
+| Regulated minimum, range H (reg_h_min)            | 1.70 V         | 1.676 V at ff_hot 0.30 V, 2 uA (open)             | reg, schematic       |
+| EN low, VIN current (off_iin)                     | 50 nA          | 0.29 nA at ff_hot 0.40 V: met                     | off, schematic       |
+| EN low, current from a held VOUT (own row)        | 20 nA          | 2.6 nA at ff_hot: met                             | off, schematic       |
+| EN pin current in regulation (own row)            | 10 nA          | 1.0 nA at ff_hot: met                             | reg, schematic       |
+| Idle input power, every pin (idle_pin)            | 8 uW           | 2.30 uW range L, 1.58 uW range H: met             | reg, schematic       |
+| Comparator start-up, TAP forced (comp_startup)    | 1.50 V         | 1.353 V at ss_cold: met                           | compstart, schematic |
 
 The ring, with the pump running open loop at 1 uA and VIN 0.30 V (ring bench, schematic), is
 given below. swing_vin is half the peak-to-peak of P3+ - P3- over VIN_A, which is 3 for an ideal
@@ -76,7 +76,9 @@ tripler, and the plan's budget is 2.4.
 
 | Corner  | fosc_mhz | swing_vin | residue_mv | packet_mv | qrev_fc |
 |---------|----------|-----------|------------|-----------|---------|
-@RING@
+| tt      | 2.56     | 2.77      | 11.1       | 9.7       | 3259    |
+| ss_cold | 0.84     | 2.72      | 11.6       | 18.9      | 2773    |
+| ff_hot  | 4.63     | 2.63      | 11.8       | 6.9       | 7562    |
 
 Charge flows back from VOUT through the held pump at about 1.1 uA at ff_hot, VIN 0.40 V (ring
 harness with VOUT held at 1.80 V, run while designing), against a budget of 100 nA; this is on
