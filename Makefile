@@ -2,7 +2,10 @@
 # Makefile  RUNT build, simulation and test targets
 # ----------------------------------------------------------------------------
 
-PDK_ROOT  ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A)
+endif
+
 PDK       ?= sky130A
 XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON    ?= python3
