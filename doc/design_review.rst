@@ -249,9 +249,12 @@ the re-enable latch, which are the next piece of work.
    * - S9
      - The schematics were written by scripts kept in the project.
      - serious
-     - tools/schgen and `make schematics` removed; the ring, bank B and
-       control sheets were redrawn by hand with titled groups, wires within
-       groups and notes beside unusual sizes.
+     - tools/schgen and `make schematics` removed. The ring, bank B and
+       control sheets were rewritten as xschem text by hand, with titled
+       groups, wires within groups and notes beside unusual sizes; the
+       second half of each cell is a copy of the first, moved down, with its
+       nets renamed. They were netlisted by xschem but not opened in its
+       editor.
      - reading the .sch files
      - Done for runt_btro_cell, runt_bankb_cell and runt_ctrl. The
        comparator, divider and pump sheets keep their first layout, with
