@@ -214,6 +214,11 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    pump at ff_hot, VIN 0.40 V (harness with VOUT held at 1.80 V), against a
    budget of 100 nA. The lvt pump switches leak at VGS of 0 and 70 C.
 
+2.16 Wire loads missing on the ring rails
+   A last reading of the cell found no wire estimate on N_bp, N_bn, the
+   phase line between the clamp and the hold gates, and the latch's
+   supply node. They carry 10, 10, 2 and 1 fF now, and bank B's rails 10 fF.
+
 3. Pump stage
 =============
 
