@@ -1,4 +1,4 @@
-* reg: RUNT in regulation from a discharged start
+* reg: RUNT in regulation from VOUT charged to 1.70 V
 * ----------------------------------------------------------------------------
 * reg.sp  regulated VOUT, input power and PCE
 * ----------------------------------------------------------------------------

@@ -214,10 +214,14 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    pump at ff_hot, VIN 0.40 V (harness with VOUT held at 1.80 V), against a
    budget of 100 nA. The lvt pump switches leak at VGS of 0 and 70 C.
 
-2.16 Wire loads missing on the ring rails
+2.16 Wire loads missing on the ring rails (open)
    A last reading of the cell found no wire estimate on N_bp, N_bn, the
-   phase line between the clamp and the hold gates, and the latch's
-   supply node. They carry 10, 10, 2 and 1 fF now, and bank B's rails 10 fF.
+   phase line between the clamp and the hold gates, and the latch's supply
+   node. With 10, 10, 2 and 1 fF added (and 10 fF on bank B's rails), the
+   "timestep too small" stall of 5.9 moved onto the function runs at tt and
+   ff_hot, so the estimates were taken out again until that stall is
+   understood. The rails carry 28.8 pF of MIM each, so 10 fF is under 0.1 %
+   of their load; the phase-line nodes are the ones that matter.
 
 3. Pump stage
 =============

@@ -215,17 +215,3 @@ C {lab_pin.sym} 3540 -270 0 0 {name=lN125 lab=nbp_n}
 T {Plate to substrate: 12.4 aF/um2 and 41 aF/um of
 met3 for a 120 um square. CDNW stands for the deep
 n-well junction: the kit's ps2dn diode stalled transients.} 3100 -160 0 0 0.2 0.2 {}
-C {capa.sym} 3640 -1240 0 0 {name=CWP_P m=1 value=10f footprint=1206 device="parasitic estimate" lvs_ignore=open}
-C {lab_pin.sym} 3640 -1270 0 0 {name=lWP0a lab=nbp_p}
-C {lab_pin.sym} 3640 -1210 0 0 {name=lWP0b lab=gnd}
-C {capa.sym} 3720 -1240 0 0 {name=CWN_P m=1 value=10f footprint=1206 device="parasitic estimate" lvs_ignore=open}
-C {lab_pin.sym} 3720 -1270 0 0 {name=lWP1a lab=nbn_p}
-C {lab_pin.sym} 3720 -1210 0 0 {name=lWP1b lab=gnd}
-C {capa.sym} 3640 -240 0 0 {name=CWP_N m=1 value=10f footprint=1206 device="parasitic estimate" lvs_ignore=open}
-C {lab_pin.sym} 3640 -270 0 0 {name=lWN0a lab=nbp_n}
-C {lab_pin.sym} 3640 -210 0 0 {name=lWN0b lab=gnd}
-C {capa.sym} 3720 -240 0 0 {name=CWN_N m=1 value=10f footprint=1206 device="parasitic estimate" lvs_ignore=open}
-C {lab_pin.sym} 3720 -270 0 0 {name=lWN1a lab=nbn_n}
-C {lab_pin.sym} 3720 -210 0 0 {name=lWN1b lab=gnd}
-T {CW: wire loads of the rails (about 100 um of met2 over the
-half) and of the short phase-line nodes.} 3620 -1160 0 0 0.2 0.2 {}

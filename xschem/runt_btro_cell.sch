@@ -547,29 +547,3 @@ T {CK (0.65 pF) over CKF (0.13 pF) takes kick about
 1.3 V below GND when start falls. RK (about 70 kohm)
 returns it within about 70 ns, so the kick pfets
 only act on the release edge.} 3100 -520 0 0 0.2 0.2 {}
-C {capa.sym} 3640 -1240 0 0 {name=CWL_P m=1 value=2f footprint=1206 device="parasitic estimate" lvs_ignore=open}
-C {lab_pin.sym} 3640 -1270 0 0 {name=lWP0a lab=line_p}
-C {lab_pin.sym} 3640 -1210 0 0 {name=lWP0b lab=gnd}
-C {capa.sym} 3720 -1240 0 0 {name=CWS_P m=1 value=1f footprint=1206 device="parasitic estimate" lvs_ignore=open}
-C {lab_pin.sym} 3720 -1270 0 0 {name=lWP1a lab=lsp_p}
-C {lab_pin.sym} 3720 -1210 0 0 {name=lWP1b lab=gnd}
-C {capa.sym} 3800 -1240 0 0 {name=CWP_P m=1 value=10f footprint=1206 device="parasitic estimate" lvs_ignore=open}
-C {lab_pin.sym} 3800 -1270 0 0 {name=lWP2a lab=nbp_p}
-C {lab_pin.sym} 3800 -1210 0 0 {name=lWP2b lab=gnd}
-C {capa.sym} 3880 -1240 0 0 {name=CWN_P m=1 value=10f footprint=1206 device="parasitic estimate" lvs_ignore=open}
-C {lab_pin.sym} 3880 -1270 0 0 {name=lWP3a lab=nbn_p}
-C {lab_pin.sym} 3880 -1210 0 0 {name=lWP3b lab=gnd}
-C {capa.sym} 3640 -240 0 0 {name=CWL_N m=1 value=2f footprint=1206 device="parasitic estimate" lvs_ignore=open}
-C {lab_pin.sym} 3640 -270 0 0 {name=lWN0a lab=line_n}
-C {lab_pin.sym} 3640 -210 0 0 {name=lWN0b lab=gnd}
-C {capa.sym} 3720 -240 0 0 {name=CWS_N m=1 value=1f footprint=1206 device="parasitic estimate" lvs_ignore=open}
-C {lab_pin.sym} 3720 -270 0 0 {name=lWN1a lab=lsp_n}
-C {lab_pin.sym} 3720 -210 0 0 {name=lWN1b lab=gnd}
-C {capa.sym} 3800 -240 0 0 {name=CWP_N m=1 value=10f footprint=1206 device="parasitic estimate" lvs_ignore=open}
-C {lab_pin.sym} 3800 -270 0 0 {name=lWN2a lab=nbp_n}
-C {lab_pin.sym} 3800 -210 0 0 {name=lWN2b lab=gnd}
-C {capa.sym} 3880 -240 0 0 {name=CWN_N m=1 value=10f footprint=1206 device="parasitic estimate" lvs_ignore=open}
-C {lab_pin.sym} 3880 -270 0 0 {name=lWN3a lab=nbn_n}
-C {lab_pin.sym} 3880 -210 0 0 {name=lWN3b lab=gnd}
-T {CW: wire loads of the rails (about 100 um of met2 over the
-half) and of the short phase-line nodes.} 3620 -1160 0 0 0.2 0.2 {}
