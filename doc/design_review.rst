@@ -148,11 +148,11 @@ The findings and their state are listed below.
        VOUT's ramp; RUN follows EN after about 1 us.
      - the project's own row reenable_max (reenable bench: start-up, EN low
        from 30 to 50 us, highest VOUT from 50 to 70 us, VIN 0.40 V, range H)
-     - Open. The comparator restarts on en (block runs showed stop valid 37
-       to 79 ns after en with VOUT at 1.85 V), and VOUT peaks at 1.900 V at
-       tt and 1.915 V at ff_hot, over 1.90 V from the same stop latency as R1.
-       At ff_hot VOUT also leaks from 1.8 to 1.18 V back through the pump in
-       the 20 us off.
+     - First cut: 1.915 V at ff_hot. Rebuilt circuit, last whole run: met
+       at 1.899 V (tt and ff_hot), 1 mV inside the limit and 1.905 V in a
+       run before the start edge was sharpened. VOUT falls to 0.79 V (tt)
+       when the output switch closes on the discharged pump side (open,
+       reenable_min); the re-enable latch is not built.
    * - N2
      - The first overshoot after enable at VIN 0.40 V is excluded from every
        row.

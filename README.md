@@ -69,6 +69,7 @@ row, and `signoff/pending` lists every row that is still open with its reason.
 | EN pin current in regulation (own row)            | 10 nA          | 1.0 nA at ff_hot: met                             | reg, schematic       |
 | Idle input power, every pin (idle_pin)            | 8 uW           | 2.30 uW range L, 1.58 uW range H: met             | reg, schematic       |
 | Comparator start-up, TAP forced (comp_startup)    | 1.50 V         | 1.353 V at ss_cold: met                           | compstart, schematic |
+| Re-enable with VOUT charged, highest (own row)    | 1.90 V         | 1.899 V at tt and ff_hot: met, 1 mV margin        | reenable, schematic  |
 
 The ring, with the pump running open loop at 1 uA and VIN 0.30 V (ring bench, schematic), is
 given below. swing_vin is half the peak-to-peak of P3+ - P3- over VIN_A, which is 3 for an ideal
