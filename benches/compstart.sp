@@ -18,14 +18,14 @@ ren   en_s  en 1k
 vramp1 ramp1 0 pwl(0 0 2.0u 2.0 2.1m 2.0)
 rramp1 ramp1 vout1 100
 vmeas1 vout1 supply1 0
-xcomp1 supply1 tap1 vref en stop1 0 runt_comp
+xcomp1 supply1 tap1 vref en stop1 ready1 0 runt_comp
 xdiv1  vout1 tap1 en 0 runt_div
 
 * pass 1, 1 mV/us
 vramp2 ramp2 0 pwl(0 0 2.0m 2.0 2.1m 2.0)
 rramp2 ramp2 vout2 100
 vmeas2 vout2 supply2 0
-xcomp2 supply2 tap2 vref en stop2 0 runt_comp
+xcomp2 supply2 tap2 vref en stop2 ready2 0 runt_comp
 xdiv2  vout2 tap2 en 0 runt_div
 
 * pass 2, TAP forced to 0.70 V
@@ -34,10 +34,10 @@ rtap3 tap_s tap3 1k
 rtap4 tap_s tap4 1k
 vramp3 ramp3 0 pwl(0 0 2.0u 2.0 2.1m 2.0)
 rramp3 ramp3 vout3 100
-xcomp3 vout3 tap3 vref en stop3 0 runt_comp
+xcomp3 vout3 tap3 vref en stop3 ready3 0 runt_comp
 vramp4 ramp4 0 pwl(0 0 2.0m 2.0 2.1m 2.0)
 rramp4 ramp4 vout4 100
-xcomp4 vout4 tap4 vref en stop4 0 runt_comp
+xcomp4 vout4 tap4 vref en stop4 ready4 0 runt_comp
 
 * stop loads, the control block's gate
 cstop1 stop1 0 20f

@@ -4,9 +4,9 @@
 
 .subckt runt_top vin vout en range vref gnd
 
-xctrl vin vina vinb vout vout_p en range stop hold start gnd runt_ctrl
+xctrl vin vina vinb vout vout_p en range stop ready hold start gnd runt_ctrl
 xcore vina vinb vout_p hold start gnd runt_core
-xcomp vout tap vref en stop gnd runt_comp
+xcomp vout tap vref en stop ready gnd runt_comp
 xdiv  vout tap en gnd runt_div
 
 * output capacitor, 10 x 2.0 pF
@@ -47,6 +47,7 @@ cwvina vina gnd 20f
 cwvinb vinb gnd 20f
 cwtap  tap  gnd 2f
 cwstop stop gnd 3f
+cwrdy  ready gnd 3f
 cwen   en   gnd 40f
 cwrng  range gnd 20f
 cwvref vref gnd 20f

@@ -17,6 +17,8 @@ C {ipin.sym} -200 -110 0 0 {name=p4 lab=en}
 C {lab_pin.sym} -140 -110 0 0 {name=l4 sig_type=std_logic lab=en}
 C {opin.sym} -200 -80 0 0 {name=p5 lab=stop}
 C {lab_pin.sym} -140 -80 0 0 {name=l5 sig_type=std_logic lab=stop}
+C {opin.sym} -200 -65 0 0 {name=p7 lab=ready}
+C {lab_pin.sym} -140 -65 0 0 {name=l234 sig_type=std_logic lab=ready}
 C {iopin.sym} -200 -50 0 0 {name=p6 lab=gnd}
 C {lab_pin.sym} -140 -50 0 0 {name=l6 sig_type=std_logic lab=gnd}
 T {Bias core} -40 -80 0 0 0.35 0.35 {}
@@ -212,7 +214,7 @@ C {lab_pin.sym} 240 1900 2 0 {name=l149 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 280 1930 0 0 {name=l150 sig_type=std_logic lab=vgnd}
 C {lab_pin.sym} 280 1900 0 0 {name=l151 sig_type=std_logic lab=gnd}
 T {Mask and enable} -40 2100 0 0 0.35 0.35 {}
-T {nok is low only with v high, the bias up and en high. M44 cuts every analog branch when en is low, and the gates that drive stop sit on gnd so stop stays low} -40 2130 0 0 0.22 0.22 {}
+T {nok is low only with v high, the bias up and en high. M44 cuts every analog branch when en is low, and the gates that drive stop sit on gnd so stop stays low. M45-M46 give ready, the inverse of nok} -40 2130 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2240 0 0 {name=M36 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2270 0 0 {name=l152 sig_type=std_logic lab=kickb}
 C {lab_pin.sym} -20 2240 2 0 {name=l153 sig_type=std_logic lab=kick}
@@ -258,6 +260,16 @@ C {lab_pin.sym} 540 2370 0 0 {name=l184 sig_type=std_logic lab=vgnd}
 C {lab_pin.sym} 500 2400 2 0 {name=l185 sig_type=std_logic lab=en}
 C {lab_pin.sym} 540 2430 0 0 {name=l186 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 540 2400 0 0 {name=l187 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 780 2400 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 2430 0 0 {name=l235 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 760 2400 2 0 {name=l236 sig_type=std_logic lab=nok}
+C {lab_pin.sym} 800 2370 0 0 {name=l237 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 800 2400 0 0 {name=l238 sig_type=std_logic lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2400 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2370 0 0 {name=l239 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1020 2400 2 0 {name=l240 sig_type=std_logic lab=nok}
+C {lab_pin.sym} 1060 2430 0 0 {name=l241 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1060 2400 0 0 {name=l242 sig_type=std_logic lab=gnd}
 T {Parasitic estimates} -40 2600 0 0 0.35 0.35 {}
 T {C2 is the met3 bottom plate of C1, the others are wire loads} -40 2630 0 0 0.22 0.22 {}
 C {capa.sym} 0 2740 0 0 {name=C2 m=1 value=1.13f lvs_ignore=open}
@@ -329,3 +341,6 @@ C {lab_pin.sym} 780 3250 0 0 {name=l231 sig_type=std_logic lab=gnd}
 C {capa.sym} 1040 3220 0 0 {name=C24 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1040 3190 0 0 {name=l232 sig_type=std_logic lab=vgnd}
 C {lab_pin.sym} 1040 3250 0 0 {name=l233 sig_type=std_logic lab=gnd}
+C {capa.sym} 1300 3220 0 0 {name=C25 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1300 3190 0 0 {name=l243 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1300 3250 0 0 {name=l244 sig_type=std_logic lab=gnd}

@@ -16,6 +16,7 @@ C {iopin.sym} 60 -1080 0 0 {name=p5 lab=vout_p}
 C {ipin.sym} 60 -1050 0 0 {name=p6 lab=en}
 C {ipin.sym} 60 -1020 0 0 {name=p7 lab=range}
 C {ipin.sym} 60 -990 0 0 {name=p8 lab=stop}
+C {ipin.sym} 60 -975 0 0 {name=p12 lab=ready}
 C {opin.sym} 60 -960 0 0 {name=p9 lab=hold}
 C {opin.sym} 60 -930 0 0 {name=p10 lab=start}
 C {iopin.sym} 60 -900 0 0 {name=p11 lab=gnd}
