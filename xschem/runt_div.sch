@@ -26,8 +26,8 @@ C {lab_pin.sym} 260 30 0 0 {name=l8 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 260 90 0 0 {name=l9 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 240 60 2 0 {name=l10 sig_type=std_logic lab=gnd}
 T {Speed-up capacitors} -40 260 0 0 0.35 0.35 {}
-T {C1 1.2 pF and C2 3 pF give a top share of 0.348 at tt (0.341 to 0.353 over corners), so the tap leads on a fast rise. C2 sits across R2 rather than to gnd, so the tap is mostly restored by charge sharing when en rises} -40 290 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C1 model=cap_mim_m3_1 W=24.4 L=24.4 MF=1 spiceprefix=X}
+T {C1 1.3 pF against C2 3 pF, with the resistors' own capacitance and the comparator's input, makes the capacitive ratio the resistive one third: a fast step moves the tap by 0.329 to 0.336 of the step over the res/cap corners (divstep bench). C2 sits across R2 rather than to gnd, so the tap is mostly restored by charge sharing when en rises} -40 290 0 0 0.22 0.22 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C1 model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l11 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 0 430 0 0 {name=l12 sig_type=std_logic lab=vout}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 400 0 0 {name=C2 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 770 0 0 {name=l17 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 740 0 0 {name=l18 sig_type=std_logic lab=gnd}
 T {Parasitic estimates} -40 940 0 0 0.35 0.35 {}
 T {MIM bottom plates on met3 and wire loads} -40 970 0 0 0.22 0.22 {}
-C {capa.sym} 0 1080 0 0 {name=C3 m=1 value=11.4f lvs_ignore=open}
+C {capa.sym} 0 1080 0 0 {name=C3 m=1 value=12.3f lvs_ignore=open}
 C {lab_pin.sym} 0 1050 0 0 {name=l19 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 0 1110 0 0 {name=l20 sig_type=std_logic lab=gnd}
 C {capa.sym} 260 1080 0 0 {name=C4 m=1 value=24.9f lvs_ignore=open}
