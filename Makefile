@@ -17,7 +17,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 # xschem needs its own folder under HOME, which CI leaves empty
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists sim test signoff clean oneoff-r2 oneoff-r3 oneoff-enpulse oneoff-dcstart figures
+.PHONY: all netlists sim test signoff clean oneoff-r2 oneoff-r3 oneoff-enpulse oneoff-dcstart oneoff-abuse crossings figures
 
 all: netlists
 
@@ -67,13 +67,39 @@ oneoff-r3: netlists build/oneoff/r3_stress.sp
 	signoff sim $(ONEOFF) r3 --corner ff_hot --at vdd=0.40 --out build/oneoff/r3_ff_hot
 	signoff sim $(ONEOFF) r3 --corner ss_cold --at vdd=0.25 --out build/oneoff/r3_ss_cold
 
-build/oneoff/r3_stress.sp: benches/oneoff/r3_stress.sp benches/devvolt.py $(NETLISTS) spice/runt_core.spice spice/runt_top.spice
+ABUSE := abuse_range abuse_vinstep abuse_vin045
+
+oneoff-abuse: netlists $(ABUSE:%=build/oneoff/%.sp)
+	for bench in $(ABUSE); do signoff sim $(ONEOFF) $$bench --corner tt --out build/oneoff/$$bench || exit 1; done
+
+# Stress decks end in the device-voltage checks of every device in runt_top
+build/oneoff/devvolt.ctl: benches/devvolt.py $(NETLISTS) spice/runt_core.spice spice/runt_top.spice
 	mkdir -p build/oneoff
-	$(PYTHON) benches/devvolt.py control build/oneoff/r3_map.json \
+	$(PYTHON) benches/devvolt.py control build/oneoff/devvolt_map.json \
 	  "xdut vin vout en range vref 0 runt_top" \
-	  $(NETLISTS) spice/runt_core.spice spice/runt_top.spice > build/oneoff/r3_checks.ctl
-	cat benches/oneoff/r3_stress.sp build/oneoff/r3_checks.ctl > $@
+	  $(NETLISTS) spice/runt_core.spice spice/runt_top.spice > $@
+
+build/oneoff/%.sp: benches/oneoff/%.sp build/oneoff/devvolt.ctl
+	cat $< build/oneoff/devvolt.ctl > $@
 	printf '.endc\n.end\n' >> $@
+
+# ---- crossings of the corners, outside CI ----
+
+CROSSINGS   := benches/crossings.toml
+CROSS_AT    := --at vdd=0.30 --at iload=1e-6 --at range=1
+CROSS_RUN    = signoff sim $(CROSSINGS) $(1) --corner $(2) $(3) --out build/crossings/$(1)_$(4) || exit 1;
+
+crossings: netlists
+	for corner in ss_hot ff_cold ss_rclow ff_rchigh; do \
+	  $(call CROSS_RUN,divstep,$$corner,,$$corner) \
+	  $(call CROSS_RUN,compstart,$$corner,,$$corner) \
+	  $(call CROSS_RUN,ring,$$corner,,$$corner) \
+	  $(call CROSS_RUN,startup,$$corner,,$$corner) \
+	  $(call CROSS_RUN,reg,$$corner,$(CROSS_AT),$$corner) \
+	done
+	$(call CROSS_RUN,ring,ff_hot,--at vdd=0.25,ff_hot_025)
+	$(call CROSS_RUN,startup,ff_hot,--at vdd=0.25,ff_hot_025)
+	$(call CROSS_RUN,reg,ff_hot,--at vdd=0.25 --at iload=0 --at range=1,ff_hot_025)
 
 # ---- datasheet plots, from a whole sign-off run and make oneoff-r2 ----
 
