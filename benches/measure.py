@@ -106,7 +106,9 @@ def measure_reg(table, enable_time=1e-6):
     EN rising, first overshoot included. An edge counts only with VOUT above
     1.0 V: while VOUT is still low the unpowered comparator can glitch stop.
     Input power counts every pin that delivers it (VIN, EN, RANGE, VREF);
-    a pin that takes power back counts as zero.
+    a pin that takes power back counts as zero. after_stop_mv is the largest
+    rise of VOUT from a rising edge of stop to its next falling edge, over
+    every cycle with VOUT above 1.0 V, the first included.
     """
     time = table["time"]
     vout = table["vout"]
@@ -126,8 +128,18 @@ def measure_reg(table, enable_time=1e-6):
     if window_mean(time, table["vin"] * table["iin"], start, stop) <= 0:
         raise MeasureError("VIN delivers no power")
 
+    # rise of VOUT after each stop edge, while stop stays high
+    falls = rising_crossings(time, 0.5 * vout - table["stop"], 0.0)
+    after_stop = []
+    for edge in edges:
+        later = falls[falls > edge]
+        if len(later):
+            peak = window_extreme(time, vout, edge, later[0], np.max)
+            after_stop.append(peak - np.interp(edge, time, vout))
+
     return {
         "vout_avg": window_mean(time, vout, start, stop),
+        "after_stop_mv": 1000.0 * max(after_stop),
         "vout_min": window_extreme(time, vout, start, stop, np.min),
         "vout_max": window_extreme(time, vout, enable_time, time[-1], np.max),
         "pce_pct": 100.0 * output_power / input_power,

@@ -30,10 +30,11 @@ def write_table(path, columns):
 # Synthetic regulation waveform
 # ----------------------------------------------------------------------------
 
-def regulation(overshoot=0, cycles=6):
+def regulation(overshoot=0, cycles=6, stop_lead=0.0):
     """Start-up ramp, then sawtooth cycles of 2 us: 0.5 us pumping up,
     1.5 us falling. stop is high while falling, so its rising edge marks
-    each cycle start. One overshoot to 1.95 V, in cycle number overshoot."""
+    each cycle start, or stop_lead seconds before each peak. One overshoot
+    to 1.95 V, in cycle number overshoot."""
     period, rise = 2e-6, 0.5e-6
     low, high = 1.78, 1.82
     start = 10e-6
@@ -49,7 +50,8 @@ def regulation(overshoot=0, cycles=6):
     grid = np.linspace(0, time[-1], 40001)
     vout = np.interp(grid, time, vout)
     slope = np.gradient(vout, grid)
-    stop = np.where((slope < 0) & (grid > start - rise), vout, 0.0)
+    falling = (slope < 0) | (np.gradient(np.interp(grid + stop_lead, grid, vout), grid) < 0)
+    stop = np.where(falling & (grid > start - rise), vout, 0.0)
     vin = np.full_like(grid, 0.30)
     iin = np.full_like(grid, 20e-6)
     iload = np.full_like(grid, 1e-6)
@@ -68,6 +70,28 @@ def test_reg_known_answer():
     assert figures["pce_pct"] == pytest.approx(30.0, rel=0.01)
     assert figures["pin_uw"] == pytest.approx(6.0, rel=1e-3)
     assert figures["cycles"] == 4
+
+
+def test_reg_rise_after_stop():
+    # 40 mV in 0.5 us, stop 0.1 us early: 8 mV after each stop edge
+    assert measure.measure_reg(regulation(overshoot=-1))["after_stop_mv"] == pytest.approx(0.0, abs=0.3)
+    figures = measure.measure_reg(regulation(overshoot=-1, stop_lead=0.1e-6))
+    assert figures["after_stop_mv"] == pytest.approx(8.0, abs=0.3)
+    # the first crossing counts too: 170 mV in 0.5 us gives 34 mV
+    figures = measure.measure_reg(regulation(overshoot=0, stop_lead=0.1e-6))
+    assert figures["after_stop_mv"] == pytest.approx(34.0, abs=0.5)
+
+
+def test_reg_rise_after_stop_in_either_order():
+    def bump(first, second):
+        table = regulation(overshoot=-1, stop_lead=0.1e-6)
+        time, vout = table["time"], table["vout"]
+        for centre, height in ((14.0e-6, first), (18.0e-6, second)):
+            vout += height * np.exp(-((time - centre) / 0.02e-6) ** 2)
+        return measure.measure_reg(table)["after_stop_mv"]
+
+    assert bump(0.020, 0.012) == pytest.approx(28.0, abs=0.5)
+    assert bump(0.012, 0.020) == pytest.approx(28.0, abs=0.5)
 
 
 def test_reg_counts_power_of_every_pin():
@@ -348,7 +372,8 @@ def test_command_line_prints_figures(tmp_path):
     assert result.returncode == 0
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["vout_max"]) == pytest.approx(1.95, abs=1e-3)
-    assert set(lines) == {"vout_avg", "vout_min", "vout_max", "pce_pct", "pin_uw", "ien_na"}
+    assert set(lines) == {"vout_avg", "vout_min", "vout_max", "pce_pct", "pin_uw", "ien_na",
+                          "after_stop_mv"}
 
 
 def test_run_that_ended_early_prints_nothing(tmp_path):
