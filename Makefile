@@ -17,7 +17,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 # xschem needs its own folder under HOME, which CI leaves empty
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists sim test signoff clean oneoff-r2 oneoff-r3 oneoff-enpulse oneoff-dcstart oneoff-abuse crossings figures
+.PHONY: all netlists sim test signoff clean oneoff-r2 oneoff-r3 oneoff-enpulse oneoff-dcstart oneoff-abuse oneoff-backflow crossings figures
 
 all: netlists
 
@@ -66,6 +66,11 @@ oneoff-dcstart: netlists
 oneoff-r3: netlists build/oneoff/r3_stress.sp
 	signoff sim $(ONEOFF) r3 --corner ff_hot --at vdd=0.40 --out build/oneoff/r3_ff_hot
 	signoff sim $(ONEOFF) r3 --corner ss_cold --at vdd=0.25 --out build/oneoff/r3_ss_cold
+
+oneoff-backflow: netlists
+	for range in 1 0; do \
+	  signoff sim $(ONEOFF) backflow --corner ff_hot --at vdd=0.40 --at range=$$range --out build/oneoff/backflow_ff_hot_$$range || exit 1; \
+	  signoff sim $(ONEOFF) backflow --corner tt --at vdd=0.40 --at range=$$range --out build/oneoff/backflow_tt_$$range || exit 1; done
 
 ABUSE := abuse_range abuse_vinstep abuse_vin045
 
