@@ -15,22 +15,23 @@ C {ipin.sym} 60 -470 0 0 {name=p4 lab=ckn}
 C {iopin.sym} 60 -440 0 0 {name=p5 lab=gnd}
 
 T {--- PMOS pair, n-well at hi ---} 240 -600 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -480 0 0 {name=M3 L=0.6 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -480 0 0 {name=M3 L=0.8 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -510 0 1 {name=l1 lab=hi}
 C {lab_pin.sym} 280 -480 0 0 {name=l2 lab=y}
 C {lab_pin.sym} 320 -480 0 1 {name=l3 lab=hi}
 C {lab_pin.sym} 320 -450 0 1 {name=l4 lab=x}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -480 0 0 {name=M4 L=0.6 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -480 0 0 {name=M4 L=0.8 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 -510 0 1 {name=l5 lab=hi}
 C {lab_pin.sym} 540 -480 0 0 {name=l6 lab=x}
 C {lab_pin.sym} 580 -480 0 1 {name=l7 lab=hi}
 C {lab_pin.sym} 580 -450 0 1 {name=l8 lab=y}
-T {W 8 um: transfer tau about 10 ns at 10 MHz.
-Wider switches lose more to gate load and
-cross-conduction than they gain (tt, ss_cold).
-L 0.6 um: in hold one pfet sits at VGS 0 across
+T {W 8 um: wider switches lose more to gate load
+and cross-conduction than they gain (tt, ss_cold).
+L 0.8 um: in hold one pfet sits at VGS 0 across
 the stage, 40 nA/um at L 0.35 um (ff_hot) against
-2 nA/um here, for half the drive at tt.} 240 -420 0 0 0.2 0.2 {}
+under 1 nA/um here. The third of the drive that is
+left gives a transfer time constant of about 15 ns
+at tt, against a half period of about 200 ns.} 240 -420 0 0 0.2 0.2 {}
 
 T {--- NMOS pair, isolated p-well at lo ---} 240 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -240 0 0 {name=M1 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -86,12 +87,12 @@ T {CB: MIM bottom plate, 1089 um2 and 132 um of met3
 CW: wire load} 760 -180 0 0 0.2 0.2 {}
 
 T {--- well bias ---} 1540 -600 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -480 0 0 {name=M5 L=0.6 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -480 0 0 {name=M5 L=0.8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1600 -510 0 1 {name=l33 lab=lo}
 C {lab_pin.sym} 1560 -480 0 0 {name=l34 lab=hi}
 C {lab_pin.sym} 1600 -480 0 1 {name=l35 lab=dnw}
 C {lab_pin.sym} 1600 -450 0 1 {name=l36 lab=dnw}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 -480 0 0 {name=M6 L=0.6 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 -480 0 0 {name=M6 L=0.8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 -510 0 1 {name=l37 lab=hi}
 C {lab_pin.sym} 1760 -480 0 0 {name=l38 lab=lo}
 C {lab_pin.sym} 1800 -480 0 1 {name=l39 lab=dnw}
@@ -100,7 +101,7 @@ T {M5, M6 hold the deep n-well at the higher of lo and hi.
 A plain tie to hi lets the p-well sit 0.7 V above the DNW
 for about 0.3 us after the clocks start (ff_hot, VIN 0.40 V).
 W 4 um: the DNW follows a fast rise of lo within a few ns.
-L 0.6 um: M5 sits at VGS 0 from DNW (at hi) to lo and
+L 0.8 um: M5 sits at VGS 0 from DNW (at hi) to lo and
 leaks as M3 does, so it gets the same length.} 1540 -420 0 0 0.2 0.2 {}
 
 T {--- well diodes ---} 1540 -300 0 0 0.25 0.25 {}
