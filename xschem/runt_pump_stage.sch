@@ -15,23 +15,23 @@ C {ipin.sym} 60 -470 0 0 {name=p4 lab=ckn}
 C {iopin.sym} 60 -440 0 0 {name=p5 lab=gnd}
 
 T {--- PMOS pair, n-well at hi ---} 240 -600 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -480 0 0 {name=M3 L=0.8 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -480 0 0 {name=M3 L=0.8 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -510 0 1 {name=l1 lab=hi}
 C {lab_pin.sym} 280 -480 0 0 {name=l2 lab=y}
 C {lab_pin.sym} 320 -480 0 1 {name=l3 lab=hi}
 C {lab_pin.sym} 320 -450 0 1 {name=l4 lab=x}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -480 0 0 {name=M4 L=0.8 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -480 0 0 {name=M4 L=0.8 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 -510 0 1 {name=l5 lab=hi}
 C {lab_pin.sym} 540 -480 0 0 {name=l6 lab=x}
 C {lab_pin.sym} 580 -480 0 1 {name=l7 lab=hi}
 C {lab_pin.sym} 580 -450 0 1 {name=l8 lab=y}
-T {W 8 um: wider switches lose more to gate load
-and cross-conduction than they gain (tt, ss_cold).
-L 0.8 um: in hold one pfet sits at VGS 0 across
+T {L 0.8 um: in hold one pfet sits at VGS 0 across
 the stage, 40 nA/um at L 0.35 um (ff_hot) against
-under 1 nA/um here. The third of the drive that is
-left gives a transfer time constant of about 15 ns
-at tt, against a half period of about 200 ns.} 240 -420 0 0 0.2 0.2 {}
+under 1 nA/um here.
+W 20 um keeps the on-resistance of a W 8 um,
+L 0.35 um pair at ff_hot. At W 8 um the drain
+rose 0.34 V above the n-well in each transfer
+(ff_hot, VIN 0.40 V, 26 uA out), at W 20 um 0.26 V.} 240 -420 0 0 0.2 0.2 {}
 
 T {--- NMOS pair, isolated p-well at lo ---} 240 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -240 0 0 {name=M1 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
