@@ -42,16 +42,14 @@ C {lab_pin.sym} 680 -1150 0 1 {name=lP9 lab=nbn_p}
 C {lab_pin.sym} 640 -1120 0 0 {name=lP10 lab=inp}
 C {lab_pin.sym} 680 -1120 0 1 {name=lP11 lab=nbn_p}
 C {lab_pin.sym} 680 -1090 0 1 {name=lP12 lab=gnd}
-T {Widths as in the ring cell. L 0.5 um:
-held, a boosted N_bp leaks through the
-off Mp1 at VGS 0 and drags its pump
-clock down, which draws charge from
-VOUT through the top stage (60 nA a
-bank at ff_hot with L 0.35 um, under
-30 nA here). Bank B's precharge does
-not time the ring, so it can be slower.
-In the ring cell, L 0.4 um already
-cost 8 % of fosc at ss_cold.} 620 -1060 0 0 0.2 0.2 {}
+T {L 0.5 um: held, a boosted N_bp leaks
+through the off Mp1 at VGS 0 and drags
+its pump clock down, which draws charge
+from VOUT through the top stage (about
+60 nA a bank at ff_hot with L 0.35 um).
+Bank B's precharge does not time the
+ring, so it can be longer and slower
+than the ring cell's (L 0.4 um).} 620 -1060 0 0 0.2 0.2 {}
 
 T {Cbp plate driver} 860 -1340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -1260 0 0 {name=MBPU_P L=0.35 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -149,8 +147,7 @@ C {lab_pin.sym} 680 -150 0 1 {name=lN9 lab=nbn_n}
 C {lab_pin.sym} 640 -120 0 0 {name=lN10 lab=inn}
 C {lab_pin.sym} 680 -120 0 1 {name=lN11 lab=nbn_n}
 C {lab_pin.sym} 680 -90 0 1 {name=lN12 lab=gnd}
-T {Widths as in the ring cell, L 0.5 um
-as in the other half.} 620 -60 0 0 0.2 0.2 {}
+T {L 0.5 um as in the other half.} 620 -60 0 0 0.2 0.2 {}
 
 T {Cbp plate driver} 860 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -260 0 0 {name=MBPU_N L=0.35 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

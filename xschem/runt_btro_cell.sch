@@ -39,7 +39,7 @@ About 9 x C_L, so the rails keep
 2.5 VIN or more under the pump load.} 300 -1160 0 0 0.2 0.2 {}
 
 T {Precharge, gated by In+} 620 -1340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -1240 0 0 {name=MP1_P L=0.35 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -1240 0 0 {name=MP1_P L=0.4 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 -1270 0 1 {name=lP5 lab=vina}
 C {lab_pin.sym} 640 -1240 0 0 {name=lP6 lab=inp}
 C {lab_pin.sym} 680 -1240 0 1 {name=lP7 lab=nbp_p}
@@ -50,7 +50,16 @@ C {lab_pin.sym} 640 -1120 0 0 {name=lP10 lab=inp}
 C {lab_pin.sym} 680 -1120 0 1 {name=lP11 lab=nbn_p}
 C {lab_pin.sym} 680 -1090 0 1 {name=lP12 lab=gnd}
 T {Wide because the N_bp precharge
-sets the residue at ss_cold.} 620 -1060 0 0 0.2 0.2 {}
+sets the residue at ss_cold.
+L 0.4 um: held, the boosted N_bp
+leaks through Mp1 at VGS 0 and
+drags its pump clock down, which
+draws charge from VOUT through
+the top stage. Per um, L 0.4 um
+leaks a third of L 0.35 um at
+ff_hot. W 40 um keeps most of the
+precharge, and the pair costs about
+6 % of fosc at ss_cold.} 620 -1060 0 0 0.2 0.2 {}
 
 T {Cbp plate driver} 860 -1340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -1260 0 0 {name=MBPU_P L=0.35 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -291,7 +300,7 @@ About 9 x C_L, so the rails keep
 2.5 VIN or more under the pump load.} 300 -160 0 0 0.2 0.2 {}
 
 T {Precharge, gated by In+} 620 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -240 0 0 {name=MP1_N L=0.35 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -240 0 0 {name=MP1_N L=0.4 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 -270 0 1 {name=lN5 lab=vina}
 C {lab_pin.sym} 640 -240 0 0 {name=lN6 lab=inn}
 C {lab_pin.sym} 680 -240 0 1 {name=lN7 lab=nbp_n}
@@ -302,7 +311,8 @@ C {lab_pin.sym} 640 -120 0 0 {name=lN10 lab=inn}
 C {lab_pin.sym} 680 -120 0 1 {name=lN11 lab=nbn_n}
 C {lab_pin.sym} 680 -90 0 1 {name=lN12 lab=gnd}
 T {Wide because the N_bp precharge
-sets the residue at ss_cold.} 620 -60 0 0 0.2 0.2 {}
+sets the residue at ss_cold.
+L 0.4 um as in the other half.} 620 -60 0 0 0.2 0.2 {}
 
 T {Cbp plate driver} 860 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -260 0 0 {name=MBPU_N L=0.35 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
