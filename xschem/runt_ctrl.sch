@@ -124,15 +124,118 @@ C {lab_pin.sym} 1540 -1220 0 1 {name=l33 lab=nw}
 C {lab_pin.sym} 1540 -1190 0 1 {name=l34 lab=nw}
 C {lab_pin.sym} 1500 -1150 0 0 {name=l35 lab=en}
 C {lab_pin.sym} 1540 -1150 0 1 {name=l36 lab=swg}
-C {lab_pin.sym} 1540 -1080 0 1 {name=l37 lab=gnd}
+C {lab_pin.sym} 1540 -1080 0 1 {name=l37 lab=gm}
 C {lab_pin.sym} 1540 -1110 0 1 {name=l38 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -1190 0 0 {name=MG3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 -1220 0 1 {name=l180 lab=nw}
+C {lab_pin.sym} 1620 -1190 0 0 {name=l181 lab=ok}
+C {lab_pin.sym} 1660 -1160 0 1 {name=l182 lab=swg}
+C {lab_pin.sym} 1660 -1190 0 1 {name=l183 lab=nw}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 -1080 0 0 {name=MG4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 -1110 0 1 {name=l184 lab=gm}
+C {lab_pin.sym} 1620 -1080 0 0 {name=l185 lab=ok}
+C {lab_pin.sym} 1660 -1050 0 1 {name=l186 lab=gnd}
+C {lab_pin.sym} 1660 -1080 0 1 {name=l187 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -1190 0 0 {name=MG5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 -1220 0 1 {name=l188 lab=nw}
+C {lab_pin.sym} 1740 -1190 0 0 {name=l189 lab=clb}
+C {lab_pin.sym} 1780 -1160 0 1 {name=l250 lab=ok}
+C {lab_pin.sym} 1780 -1190 0 1 {name=l251 lab=nw}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -1080 0 0 {name=MG6 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 -1110 0 1 {name=l252 lab=ok}
+C {lab_pin.sym} 1740 -1080 0 0 {name=l253 lab=clb}
+C {lab_pin.sym} 1780 -1050 0 1 {name=l254 lab=gnd}
+C {lab_pin.sym} 1780 -1080 0 1 {name=l255 lab=gnd}
 T {MO1 opens with EN low and keeps a charged VOUT from draining
 back through the stopped pump. Its n-well (nw) follows the higher
-of VOUT and VOUT_P through MW1 and MW2, and the gate inverter runs
+of VOUT and VOUT_P through MW1 and MW2, and the gate NAND runs
 from nw, so the switch is off with VGS = 0 whichever side is high.
 MW1 and MW2 are standard devices at L 1 um: with EN low the pump lets
 VOUT_P fall to about 0.5 V, and lvt ones leaked 200 nA from a held
-VOUT into it at ff_hot.} 1060 -1060 0 0 0.2 0.2 {}
+VOUT into it at ff_hot. MO1 closes only with EN high and cl set.} 1060 -1060 0 0 0.2 0.2 {}
+
+T {Catch-up detector, from VOUT} 1880 -1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -1180 0 0 {name=MC1 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -1210 0 1 {name=l190 lab=vout}
+C {lab_pin.sym} 1880 -1180 0 0 {name=l191 lab=cg}
+C {lab_pin.sym} 1920 -1150 0 1 {name=l192 lab=cg}
+C {lab_pin.sym} 1920 -1180 0 1 {name=l193 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -1080 0 0 {name=MC3 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -1110 0 1 {name=l194 lab=cg}
+C {lab_pin.sym} 1880 -1080 0 0 {name=l195 lab=cg}
+C {lab_pin.sym} 1920 -1050 0 1 {name=l196 lab=cs}
+C {lab_pin.sym} 1920 -1080 0 1 {name=l197 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 2030 -1180 0 0 {name=MC2 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2050 -1210 0 1 {name=l198 lab=vout_p}
+C {lab_pin.sym} 2010 -1180 0 0 {name=l199 lab=cg}
+C {lab_pin.sym} 2050 -1150 0 1 {name=l200 lab=cu}
+C {lab_pin.sym} 2050 -1180 0 1 {name=l201 lab=vout_p}
+C {sky130_fd_pr/nfet_01v8.sym} 2030 -1080 0 0 {name=MC4 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2050 -1110 0 1 {name=l202 lab=cu}
+C {lab_pin.sym} 2010 -1080 0 0 {name=l203 lab=cg}
+C {lab_pin.sym} 2050 -1050 0 1 {name=l204 lab=cs}
+C {lab_pin.sym} 2050 -1080 0 1 {name=l205 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -1080 0 0 {name=MC9 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 -1110 0 1 {name=l206 lab=cs}
+C {lab_pin.sym} 2140 -1080 0 0 {name=l207 lab=sb}
+C {lab_pin.sym} 2180 -1050 0 1 {name=l208 lab=cs2}
+C {lab_pin.sym} 2180 -1080 0 1 {name=l209 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2290 -1080 0 0 {name=MC10 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2310 -1110 0 1 {name=l210 lab=cs2}
+C {lab_pin.sym} 2270 -1080 0 0 {name=l211 lab=clb}
+C {lab_pin.sym} 2310 -1050 0 1 {name=l212 lab=gnd}
+C {lab_pin.sym} 2310 -1080 0 1 {name=l213 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -1180 0 0 {name=MC5 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 -1210 0 1 {name=l214 lab=clb}
+C {lab_pin.sym} 2140 -1180 0 0 {name=l215 lab=cu}
+C {lab_pin.sym} 2180 -1150 0 1 {name=l216 lab=cx}
+C {lab_pin.sym} 2180 -1180 0 1 {name=l217 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2290 -1180 0 0 {name=MC6 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2310 -1210 0 1 {name=l218 lab=cx}
+C {lab_pin.sym} 2270 -1180 0 0 {name=l219 lab=sb}
+C {lab_pin.sym} 2310 -1150 0 1 {name=l220 lab=gnd}
+C {lab_pin.sym} 2310 -1180 0 1 {name=l221 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 -1180 0 0 {name=MK1 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2440 -1210 0 1 {name=l222 lab=vout}
+C {lab_pin.sym} 2400 -1180 0 0 {name=l223 lab=cl}
+C {lab_pin.sym} 2440 -1150 0 1 {name=l224 lab=clb}
+C {lab_pin.sym} 2440 -1180 0 1 {name=l225 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 -1080 0 0 {name=MK2 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2440 -1110 0 1 {name=l226 lab=clb}
+C {lab_pin.sym} 2400 -1080 0 0 {name=l227 lab=cl}
+C {lab_pin.sym} 2440 -1050 0 1 {name=l228 lab=gnd}
+C {lab_pin.sym} 2440 -1080 0 1 {name=l229 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 2550 -1180 0 0 {name=MI1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2570 -1210 0 1 {name=l230 lab=vout}
+C {lab_pin.sym} 2530 -1180 0 0 {name=l231 lab=clb}
+C {lab_pin.sym} 2570 -1150 0 1 {name=l232 lab=cl}
+C {lab_pin.sym} 2570 -1180 0 1 {name=l233 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 2550 -1080 0 0 {name=MI2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2570 -1110 0 1 {name=l234 lab=cl}
+C {lab_pin.sym} 2530 -1080 0 0 {name=l235 lab=clb}
+C {lab_pin.sym} 2570 -1050 0 1 {name=l236 lab=gnd}
+C {lab_pin.sym} 2570 -1080 0 1 {name=l237 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 -1180 0 0 {name=MQ1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2700 -1210 0 1 {name=l238 lab=vout}
+C {lab_pin.sym} 2660 -1180 0 0 {name=l239 lab=en}
+C {lab_pin.sym} 2700 -1150 0 1 {name=l240 lab=clb}
+C {lab_pin.sym} 2700 -1180 0 1 {name=l241 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 2810 -1080 0 0 {name=MC7 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2830 -1110 0 1 {name=l264 lab=cu}
+C {lab_pin.sym} 2790 -1080 0 0 {name=l265 lab=start}
+C {lab_pin.sym} 2830 -1050 0 1 {name=l266 lab=gnd}
+C {lab_pin.sym} 2830 -1080 0 1 {name=l267 lab=gnd}
+T {A common-gate comparator: MC1 and MC3 are diodes from VOUT, and MC2
+and MC4 copy them from VOUT_P, so cu rises once VOUT_P has caught up
+with VOUT. It draws current (under 1 uA, MC3 at L 8 um) only after
+start (sb) and until cl is set (clb), so never in a steady state.
+MC7 clears cu through start, so it rises from 0 when the detector
+starts. cu then sets cl through MC5 and MC6, and MK1 and MK2 keep it, weak
+at L 4 um, so MQ1 clears it as soon as EN falls. The switch thus
+stays open through start, whose precharge moves every pump clock,
+and until the pump has refilled VOUT_P, which a held pump leaks
+down by up to 0.9 V in 20 us at ff_hot. From cold, VOUT is 0 and
+cu rises with VOUT_P, so the switch closes as before.} 1880 -1000 0 0 0.2 0.2 {}
 
 T {Start one-shot} 1060 -940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -840 0 0 {name=R1 L=800 model=res_high_po_0p35 mult=1 spiceprefix=X}
@@ -184,6 +287,14 @@ C {lab_pin.sym} 1740 -910 0 1 {name=l92 lab=en}
 C {lab_pin.sym} 1740 -880 0 1 {name=l93 lab=en}
 C {lab_pin.sym} 1740 -770 0 1 {name=l94 lab=gnd}
 C {lab_pin.sym} 1740 -800 0 1 {name=l95 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -740 0 0 {name=MS7 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -770 0 1 {name=l256 lab=sb}
+C {lab_pin.sym} 1980 -740 0 0 {name=l257 lab=enb}
+C {lab_pin.sym} 2020 -710 0 1 {name=l258 lab=gnd}
+C {lab_pin.sym} 2020 -740 0 1 {name=l259 lab=gnd}
+T {MS7 holds sb at 0 while EN is low,
+where it would float at about 0.5 V,
+because the latch and the detector use it.} 2060 -760 0 0 0.2 0.2 {}
 T {R1 (about 0.74 Mohm) and C1 (1.6 pF) hold start at EN's level for
 about 0.8 us after EN rises, long after VIN_A has settled. The only
 charge EN delivers is C1's and the three stages' gates, once. MD1 (lvt)
@@ -210,11 +321,11 @@ N 1260 -460 1260 -450 {lab=hold}
 C {lab_pin.sym} 1080 -460 0 0 {name=l53 lab=stop}
 C {lab_pin.sym} 1260 -460 0 1 {name=l54 lab=hold}
 C {lab_pin.sym} 1170 -460 0 0 {name=l75 lab=holdb}
-C {lab_pin.sym} 1120 -530 0 1 {name=l55 lab=vout}
+C {lab_pin.sym} 1120 -530 0 1 {name=l55 lab=hbx}
 C {lab_pin.sym} 1120 -500 0 1 {name=l56 lab=vout}
 C {lab_pin.sym} 1120 -390 0 1 {name=l57 lab=gnd}
 C {lab_pin.sym} 1120 -420 0 1 {name=l58 lab=gnd}
-C {lab_pin.sym} 1260 -530 0 1 {name=l59 lab=vout}
+C {lab_pin.sym} 1260 -530 0 1 {name=l59 lab=hd}
 C {lab_pin.sym} 1260 -500 0 1 {name=l60 lab=gnd}
 C {lab_pin.sym} 1260 -390 0 1 {name=l61 lab=gnd}
 C {lab_pin.sym} 1260 -420 0 1 {name=l62 lab=gnd}
@@ -223,6 +334,30 @@ C {lab_pin.sym} 1400 -450 0 1 {name=l77 lab=hold}
 C {lab_pin.sym} 1360 -420 0 0 {name=l78 lab=start}
 C {lab_pin.sym} 1400 -420 0 1 {name=l79 lab=gnd}
 C {lab_pin.sym} 1400 -390 0 1 {name=l80 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 -300 0 0 {name=MH6 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 -330 0 1 {name=l100 lab=hd}
+C {lab_pin.sym} 1560 -300 0 0 {name=l101 lab=lat}
+C {lab_pin.sym} 1600 -270 0 1 {name=l102 lab=hold}
+C {lab_pin.sym} 1600 -300 0 1 {name=l103 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 1710 -300 0 0 {name=MH7 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1730 -330 0 1 {name=l104 lab=vout}
+C {lab_pin.sym} 1690 -300 0 0 {name=l105 lab=lat}
+C {lab_pin.sym} 1730 -270 0 1 {name=l106 lab=hbx}
+C {lab_pin.sym} 1730 -300 0 1 {name=l107 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 -300 0 0 {name=MH8 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1860 -330 0 1 {name=l108 lab=holdb}
+C {lab_pin.sym} 1820 -300 0 0 {name=l109 lab=lat}
+C {lab_pin.sym} 1860 -270 0 1 {name=l110 lab=gnd}
+C {lab_pin.sym} 1860 -300 0 1 {name=l111 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 1970 -300 0 0 {name=MH9 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1990 -330 0 1 {name=l260 lab=vout}
+C {lab_pin.sym} 1950 -300 0 0 {name=l261 lab=start}
+C {lab_pin.sym} 1990 -270 0 1 {name=l262 lab=hd}
+C {lab_pin.sym} 1990 -300 0 1 {name=l263 lab=vout}
+T {hold = stop or lat. MH6 is a second follower beside MH3, and MH1,
+MH7, MH2 and MH8 make holdb a NOR of the two. MH9 cuts both followers
+off while start is high, because the comparator can raise stop during
+start, and MH3 against MH5 then drew about 50 uA from VOUT.} 1560 -220 0 0 0.2 0.2 {}
 T {MH3 is a source follower, so hold rises to about 1.1 V, one
 threshold below VOUT: the hold gates in the ring see hold against
 a rail at -VIN and must stay under 1.98 V. Powered from VOUT, so
@@ -231,6 +366,75 @@ the ring. MH5 holds it at 0 through start, when VIN_A steps up
 and VOUT is still absent. Without it the step coupled hold to
 0.2 V, which turned the ring's run pull-down half on. L 0.5 um:
 at L 0.15 um these devices leaked 37 nA from a held VOUT at ff_hot.} 1060 -340 0 0 0.2 0.2 {}
+
+T {Re-enable latch, from VOUT} 40 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -480 0 0 {name=MR1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -510 0 1 {name=l120 lab=vout}
+C {lab_pin.sym} 80 -480 0 0 {name=l121 lab=en}
+C {lab_pin.sym} 120 -450 0 1 {name=l122 lab=enb}
+C {lab_pin.sym} 120 -480 0 1 {name=l123 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=MR2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -430 0 1 {name=l124 lab=enb}
+C {lab_pin.sym} 80 -400 0 0 {name=l125 lab=en}
+C {lab_pin.sym} 120 -370 0 1 {name=l126 lab=gnd}
+C {lab_pin.sym} 120 -400 0 1 {name=l127 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 230 -480 0 0 {name=MR3 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 250 -510 0 1 {name=l128 lab=vout}
+C {lab_pin.sym} 210 -480 0 0 {name=l129 lab=enb}
+C {lab_pin.sym} 250 -450 0 1 {name=l130 lab=lbx}
+C {lab_pin.sym} 250 -480 0 1 {name=l131 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 230 -400 0 0 {name=MR5 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 250 -430 0 1 {name=l132 lab=latb}
+C {lab_pin.sym} 210 -400 0 0 {name=l133 lab=enb}
+C {lab_pin.sym} 250 -370 0 1 {name=l134 lab=gnd}
+C {lab_pin.sym} 250 -400 0 1 {name=l135 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -480 0 0 {name=MR4 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -510 0 1 {name=l136 lab=lbx}
+C {lab_pin.sym} 340 -480 0 0 {name=l137 lab=lat}
+C {lab_pin.sym} 380 -450 0 1 {name=l138 lab=latb}
+C {lab_pin.sym} 380 -480 0 1 {name=l139 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -400 0 0 {name=MR6 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -430 0 1 {name=l140 lab=latb}
+C {lab_pin.sym} 340 -400 0 0 {name=l141 lab=lat}
+C {lab_pin.sym} 380 -370 0 1 {name=l142 lab=gnd}
+C {lab_pin.sym} 380 -400 0 1 {name=l143 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MR7 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -330 0 1 {name=l144 lab=vout}
+C {lab_pin.sym} 80 -300 0 0 {name=l145 lab=ready}
+C {lab_pin.sym} 120 -270 0 1 {name=l146 lab=lx1}
+C {lab_pin.sym} 120 -300 0 1 {name=l147 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -220 0 0 {name=MR10 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -250 0 1 {name=l148 lab=lat}
+C {lab_pin.sym} 80 -220 0 0 {name=l149 lab=ready}
+C {lab_pin.sym} 120 -190 0 1 {name=l150 lab=gnd}
+C {lab_pin.sym} 120 -220 0 1 {name=l151 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 230 -300 0 0 {name=MR8 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 250 -330 0 1 {name=l152 lab=lx1}
+C {lab_pin.sym} 210 -300 0 0 {name=l153 lab=sb}
+C {lab_pin.sym} 250 -270 0 1 {name=l154 lab=lx2}
+C {lab_pin.sym} 250 -300 0 1 {name=l155 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 230 -220 0 0 {name=MR11 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 250 -250 0 1 {name=l156 lab=lat}
+C {lab_pin.sym} 210 -220 0 0 {name=l157 lab=sb}
+C {lab_pin.sym} 250 -190 0 1 {name=l158 lab=gnd}
+C {lab_pin.sym} 250 -220 0 1 {name=l159 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -300 0 0 {name=MR9 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -330 0 1 {name=l160 lab=lx2}
+C {lab_pin.sym} 340 -300 0 0 {name=l161 lab=latb}
+C {lab_pin.sym} 380 -270 0 1 {name=l162 lab=lat}
+C {lab_pin.sym} 380 -300 0 1 {name=l163 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -220 0 0 {name=MR12 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -250 0 1 {name=l164 lab=lat}
+C {lab_pin.sym} 340 -220 0 0 {name=l165 lab=latb}
+C {lab_pin.sym} 380 -190 0 1 {name=l166 lab=gnd}
+C {lab_pin.sym} 380 -220 0 1 {name=l167 lab=gnd}
+T {lat is a NOR latch powered from VOUT, so it draws only leakage and
+is 0 whenever VOUT is absent. EN low sets it (through enb), and it
+holds the ring while EN is low and after EN rises. ready clears it
+once the comparator is awake, and sb clears it at the end of start
+in any case: a VOUT below the comparator's valid level never brings
+ready, and the ring then runs as from cold. sb is 0 through start
+and while EN is low. Every device W 0.42 um at L 0.5 um for leakage.} 40 -150 0 0 0.2 0.2 {}
 
 T {Wire load estimates} 1600 -600 0 0 0.3 0.3 {}
 C {capa.sym} 1640 -500 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
@@ -260,3 +464,27 @@ C {lab_pin.sym} 2240 -470 0 0 {name=l85 lab=gnd}
 C {capa.sym} 2140 -500 0 0 {name=CW6 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 2140 -530 0 0 {name=l73 lab=holdb}
 C {lab_pin.sym} 2140 -470 0 0 {name=l74 lab=gnd}
+C {capa.sym} 2540 -500 0 0 {name=CW10 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2540 -530 0 0 {name=l170 lab=lat}
+C {lab_pin.sym} 2540 -470 0 0 {name=l171 lab=gnd}
+C {capa.sym} 2640 -500 0 0 {name=CW11 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2640 -530 0 0 {name=l172 lab=latb}
+C {lab_pin.sym} 2640 -470 0 0 {name=l173 lab=gnd}
+C {capa.sym} 2740 -500 0 0 {name=CW12 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2740 -530 0 0 {name=l174 lab=enb}
+C {lab_pin.sym} 2740 -470 0 0 {name=l175 lab=gnd}
+C {capa.sym} 2840 -500 0 0 {name=CW13 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2840 -530 0 0 {name=l242 lab=cl}
+C {lab_pin.sym} 2840 -470 0 0 {name=l243 lab=gnd}
+C {capa.sym} 2940 -500 0 0 {name=CW14 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2940 -530 0 0 {name=l244 lab=clb}
+C {lab_pin.sym} 2940 -470 0 0 {name=l245 lab=gnd}
+C {capa.sym} 3040 -500 0 0 {name=CW15 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 3040 -530 0 0 {name=l246 lab=cu}
+C {lab_pin.sym} 3040 -470 0 0 {name=l247 lab=gnd}
+C {capa.sym} 3140 -500 0 0 {name=CW16 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 3140 -530 0 0 {name=l248 lab=cg}
+C {lab_pin.sym} 3140 -470 0 0 {name=l249 lab=gnd}
+C {capa.sym} 3240 -500 0 0 {name=CW17 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 3240 -530 0 0 {name=l268 lab=hd}
+C {lab_pin.sym} 3240 -470 0 0 {name=l269 lab=gnd}
