@@ -17,7 +17,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 # xschem needs its own folder under HOME, which CI leaves empty
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists sim test signoff clean oneoff-r2 oneoff-r3 oneoff-enpulse oneoff-dcstart figures
+.PHONY: all netlists sim test signoff clean oneoff-r2 oneoff-r3 oneoff-enpulse oneoff-dcstart oneoff-reenable figures
 
 all: netlists
 
@@ -59,6 +59,12 @@ oneoff-r2: netlists
 oneoff-enpulse: netlists
 	for bench in enpulse_0u2 enpulse_2u enpulse_20u; do \
 	  for corner in tt ss_cold; do signoff sim $(ONEOFF) $$bench --corner $$corner --out build/oneoff/$${bench}_$$corner || exit 1; done; done
+
+oneoff-reenable: netlists
+	for bench in reenable_1v3 reenable_0v8; do for load in 0 1e-6; do \
+	  for corner in tt ss_cold; do signoff sim $(ONEOFF) $$bench --corner $$corner \
+	    --at vdd=0.30 --at iload=$$load --at range=1 --out build/oneoff/$${bench}_$${load}_$$corner || exit 1; \
+	  done; done; done
 
 oneoff-dcstart: netlists
 	for corner in tt ss_cold; do signoff sim $(ONEOFF) dcstart --corner $$corner --out build/oneoff/dcstart_$$corner || exit 1; done

@@ -225,12 +225,23 @@ C {lab_pin.sym} 2830 -1110 0 1 {name=l264 lab=cu}
 C {lab_pin.sym} 2790 -1080 0 0 {name=l265 lab=start}
 C {lab_pin.sym} 2830 -1050 0 1 {name=l266 lab=gnd}
 C {lab_pin.sym} 2830 -1080 0 1 {name=l267 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 -1080 0 0 {name=MC8 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2960 -1110 0 1 {name=l270 lab=cu}
+C {lab_pin.sym} 2920 -1080 0 0 {name=l271 lab=enb}
+C {lab_pin.sym} 2960 -1050 0 1 {name=l272 lab=gnd}
+C {lab_pin.sym} 2960 -1080 0 1 {name=l273 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 3070 -1080 0 0 {name=MC11 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3090 -1110 0 1 {name=l274 lab=cs}
+C {lab_pin.sym} 3050 -1080 0 0 {name=l275 lab=enb}
+C {lab_pin.sym} 3090 -1050 0 1 {name=l276 lab=gnd}
+C {lab_pin.sym} 3090 -1080 0 1 {name=l277 lab=gnd}
 T {A common-gate comparator: MC1 and MC3 are diodes from VOUT, and MC2
 and MC4 copy them from VOUT_P, so cu rises once VOUT_P has caught up
 with VOUT. It draws current (under 1 uA, MC3 at L 8 um) only after
 start (sb) and until cl is set (clb), so never in a steady state.
 MC7 clears cu through start, so it rises from 0 when the detector
-starts. cu then sets cl through MC5 and MC6, and MK1 and MK2 keep it, weak
+starts, and MC8 while EN is low, where clb rising lifted it to 2.3 V.
+MC11 does the same for cs, which floats once cl is set. cu then sets cl through MC5 and MC6, and MK1 and MK2 keep it, weak
 at L 4 um, so MQ1 clears it as soon as EN falls. The switch thus
 stays open through start, whose precharge moves every pump clock,
 and until the pump has refilled VOUT_P, which a held pump leaks
@@ -245,7 +256,7 @@ C {lab_pin.sym} 1080 -840 0 0 {name=l41 lab=gnd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -840 0 0 {name=C1 model=cap_mim_m3_1 W=28.3 L=28.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1220 -870 0 0 {name=l42 lab=dly}
 C {lab_pin.sym} 1220 -810 0 0 {name=l43 lab=gnd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -840 0 0 {name=MD1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -840 0 0 {name=MD1 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 1320 -840 1320 -870 {lab=dly}
 N 1320 -870 1360 -870 {lab=dly}
 C {lab_pin.sym} 1320 -870 0 0 {name=l44 lab=dly}
@@ -299,7 +310,9 @@ T {R1 (about 0.74 Mohm) and C1 (1.6 pF) hold start at EN's level for
 about 0.8 us after EN rises, long after VIN_A has settled. The only
 charge EN delivers is C1's and the three stages' gates, once. MD1 (lvt)
 dumps dly into EN when EN falls, leaving about 0.5 V, so start lasts
-0.34 us even after 0.2 us low. Three stages give start a fall of a few
+0.34 us even after 0.2 us low. MD1 is W 4 um so that dly follows a
+falling EN within a few ns: at W 1 um dly stayed near 1.97 V while sa
+was already at 0, 2.04 V across MS1 and MS2. Three stages give start a fall of a few
 ns, which the ring's release kick needs: with one stage it fell in
 0.5 us and the ring crept for 14 us at ss_cold. Each pfet sits on EN,
 so its node follows a falling EN through its channel.} 1060 -740 0 0 0.2 0.2 {}
@@ -378,18 +391,13 @@ C {lab_pin.sym} 120 -430 0 1 {name=l124 lab=enb}
 C {lab_pin.sym} 80 -400 0 0 {name=l125 lab=en}
 C {lab_pin.sym} 120 -370 0 1 {name=l126 lab=gnd}
 C {lab_pin.sym} 120 -400 0 1 {name=l127 lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 230 -480 0 0 {name=MR3 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 250 -510 0 1 {name=l128 lab=vout}
-C {lab_pin.sym} 210 -480 0 0 {name=l129 lab=enb}
-C {lab_pin.sym} 250 -450 0 1 {name=l130 lab=lbx}
-C {lab_pin.sym} 250 -480 0 1 {name=l131 lab=vout}
 C {sky130_fd_pr/nfet_01v8.sym} 230 -400 0 0 {name=MR5 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 250 -430 0 1 {name=l132 lab=latb}
 C {lab_pin.sym} 210 -400 0 0 {name=l133 lab=enb}
 C {lab_pin.sym} 250 -370 0 1 {name=l134 lab=gnd}
 C {lab_pin.sym} 250 -400 0 1 {name=l135 lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -480 0 0 {name=MR4 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -510 0 1 {name=l136 lab=lbx}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -480 0 0 {name=MR4 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -510 0 1 {name=l136 lab=vout}
 C {lab_pin.sym} 340 -480 0 0 {name=l137 lab=lat}
 C {lab_pin.sym} 380 -450 0 1 {name=l138 lab=latb}
 C {lab_pin.sym} 380 -480 0 1 {name=l139 lab=vout}
@@ -434,7 +442,9 @@ holds the ring while EN is low and after EN rises. ready clears it
 once the comparator is awake, and sb clears it at the end of start
 in any case: a VOUT below the comparator's valid level never brings
 ready, and the ring then runs as from cold. sb is 0 through start
-and while EN is low. Every device W 0.42 um at L 0.5 um for leakage.} 40 -150 0 0 0.2 0.2 {}
+and while EN is low. Every device W 0.42 um at L 0.5 um for leakage,
+except MR4 at L 2 um: MR5 overrides it when EN falls, so no series pfet
+is needed there, whose middle node swung to -0.6 V when it floated.} 40 -150 0 0 0.2 0.2 {}
 
 T {Wire load estimates} 1600 -600 0 0 0.3 0.3 {}
 C {capa.sym} 1640 -500 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
