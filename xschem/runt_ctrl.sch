@@ -230,18 +230,12 @@ C {lab_pin.sym} 2960 -1110 0 1 {name=l270 lab=cu}
 C {lab_pin.sym} 2920 -1080 0 0 {name=l271 lab=enb}
 C {lab_pin.sym} 2960 -1050 0 1 {name=l272 lab=gnd}
 C {lab_pin.sym} 2960 -1080 0 1 {name=l273 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 3070 -1080 0 0 {name=MC11 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3090 -1110 0 1 {name=l274 lab=cs}
-C {lab_pin.sym} 3050 -1080 0 0 {name=l275 lab=enb}
-C {lab_pin.sym} 3090 -1050 0 1 {name=l276 lab=gnd}
-C {lab_pin.sym} 3090 -1080 0 1 {name=l277 lab=gnd}
 T {A common-gate comparator: MC1 and MC3 are diodes from VOUT, and MC2
 and MC4 copy them from VOUT_P, so cu rises once VOUT_P has caught up
 with VOUT. It draws current (under 1 uA, MC3 at L 8 um) only after
 start (sb) and until cl is set (clb), so never in a steady state.
 MC7 clears cu through start, so it rises from 0 when the detector
-starts, and MC8 while EN is low, where clb rising lifted it to 2.3 V.
-MC11 does the same for cs, which floats once cl is set. cu then sets cl through MC5 and MC6, and MK1 and MK2 keep it, weak
+starts, and MC8 while EN is low, where clb rising lifted it to 2.3 V. cu then sets cl through MC5 and MC6, and MK1 and MK2 keep it, weak
 at L 4 um, so MQ1 clears it as soon as EN falls. The switch thus
 stays open through start, whose precharge moves every pump clock,
 and until the pump has refilled VOUT_P, which a held pump leaks
