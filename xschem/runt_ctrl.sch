@@ -186,14 +186,14 @@ C {lab_pin.sym} 2270 -1080 0 0 {name=l211 lab=clb}
 C {lab_pin.sym} 2310 -1050 0 1 {name=l212 lab=gnd}
 C {lab_pin.sym} 2310 -1080 0 1 {name=l213 lab=gnd}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 -1180 0 0 {name=MC5 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 -1210 0 1 {name=l214 lab=clb}
+C {lab_pin.sym} 2180 -1210 0 1 {name=l214 lab=cx}
 C {lab_pin.sym} 2140 -1180 0 0 {name=l215 lab=cu}
-C {lab_pin.sym} 2180 -1150 0 1 {name=l216 lab=cx}
+C {lab_pin.sym} 2180 -1150 0 1 {name=l216 lab=gnd}
 C {lab_pin.sym} 2180 -1180 0 1 {name=l217 lab=gnd}
 C {sky130_fd_pr/nfet_01v8.sym} 2290 -1180 0 0 {name=MC6 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2310 -1210 0 1 {name=l218 lab=cx}
+C {lab_pin.sym} 2310 -1210 0 1 {name=l218 lab=clb}
 C {lab_pin.sym} 2270 -1180 0 0 {name=l219 lab=sb}
-C {lab_pin.sym} 2310 -1150 0 1 {name=l220 lab=gnd}
+C {lab_pin.sym} 2310 -1150 0 1 {name=l220 lab=cx}
 C {lab_pin.sym} 2310 -1180 0 1 {name=l221 lab=gnd}
 C {sky130_fd_pr/pfet_01v8.sym} 2420 -1180 0 0 {name=MK1 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2440 -1210 0 1 {name=l222 lab=vout}
@@ -225,18 +225,16 @@ C {lab_pin.sym} 2830 -1110 0 1 {name=l264 lab=cu}
 C {lab_pin.sym} 2790 -1080 0 0 {name=l265 lab=start}
 C {lab_pin.sym} 2830 -1050 0 1 {name=l266 lab=gnd}
 C {lab_pin.sym} 2830 -1080 0 1 {name=l267 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 -1080 0 0 {name=MC8 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2960 -1110 0 1 {name=l270 lab=cu}
-C {lab_pin.sym} 2920 -1080 0 0 {name=l271 lab=enb}
-C {lab_pin.sym} 2960 -1050 0 1 {name=l272 lab=gnd}
-C {lab_pin.sym} 2960 -1080 0 1 {name=l273 lab=gnd}
 T {A common-gate comparator: MC1 and MC3 are diodes from VOUT, and MC2
 and MC4 copy them from VOUT_P, so cu rises once VOUT_P has caught up
 with VOUT. It draws current (under 1 uA, MC3 at L 8 um) only after
 start (sb) and until cl is set (clb), so never in a steady state.
 MC7 clears cu through start, so it rises from 0 when the detector
-starts, and MC8 while EN is low, where clb rising lifted it to 2.3 V. cu then sets cl through MC5 and MC6, and MK1 and MK2 keep it, weak
-at L 4 um, so MQ1 clears it as soon as EN falls. The switch thus
+starts. cu then sets cl through MC5 and MC6, MC5 at the ground end so
+that clb rising when EN falls does not couple into cu (it lifted cu to
+2.3 V with MC5 on top). No detector node may be clamped to ground while
+EN is low, because MC1, MC3 and MC4 would then draw from VOUT. MK1 and
+MK2 keep cl, weak at L 4 um, so MQ1 clears it as soon as EN falls. The switch thus
 stays open through start, whose precharge moves every pump clock,
 and until the pump has refilled VOUT_P, which a held pump leaks
 down by up to 0.9 V in 20 us at ff_hot. From cold, VOUT is 0 and
