@@ -302,9 +302,10 @@ T {R1 (about 0.74 Mohm) and C1 (1.6 pF) hold start at EN's level for
 about 0.8 us after EN rises, long after VIN_A has settled. The only
 charge EN delivers is C1's and the three stages' gates, once. MD1 (lvt)
 dumps dly into EN when EN falls, leaving about 0.5 V, so start lasts
-0.34 us even after 0.2 us low. MD1 is W 4 um so that dly follows a
-falling EN within a few ns: at W 1 um dly stayed near 1.97 V while sa
-was already at 0, 2.04 V across MS1 and MS2. Three stages give start a fall of a few
+0.34 us even after 0.2 us low. When EN falls in 1 ns, dly is still
+at EN's level while sa is already at 0, and sa dips below 0 through
+MS1's well. MD1 is W 4 um so that dly follows EN within a few ns
+(2.04 V across MS1 and MS2 at W 1 um, 2.03 V now). Three stages give start a fall of a few
 ns, which the ring's release kick needs: with one stage it fell in
 0.5 us and the ring crept for 14 us at ss_cold. Each pfet sits on EN,
 so its node follows a falling EN through its channel.} 1060 -740 0 0 0.2 0.2 {}
