@@ -114,17 +114,17 @@ N 1280 -1130 1400 -1130 {lab=nw}
 N 1280 -1160 1280 -1130 {lab=nw}
 N 1400 -1160 1400 -1130 {lab=nw}
 C {lab_pin.sym} 1340 -1130 0 0 {name=l32 lab=nw}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -1190 0 0 {name=MG1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -1190 0 0 {name=MG1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 -1110 0 0 {name=MG2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1540 -1160 1540 -1150 {lab=swg}
-N 1540 -1150 1540 -1140 {lab=swg}
 N 1500 -1190 1500 -1150 {lab=en}
 N 1500 -1150 1500 -1110 {lab=en}
-C {lab_pin.sym} 1540 -1220 0 1 {name=l33 lab=nw}
+C {lab_pin.sym} 1540 -1220 0 1 {name=l33 lab=vout}
 C {lab_pin.sym} 1540 -1190 0 1 {name=l34 lab=nw}
 C {lab_pin.sym} 1500 -1150 0 0 {name=l35 lab=en}
 C {lab_pin.sym} 1540 -1150 0 1 {name=l36 lab=swg}
-C {lab_pin.sym} 1540 -1080 0 1 {name=l37 lab=gm}
+C {lab_pin.sym} 1540 -1140 0 1 {name=l283 lab=gm}
+C {lab_pin.sym} 1540 -1080 0 1 {name=l37 lab=gnd}
 C {lab_pin.sym} 1540 -1110 0 1 {name=l38 lab=gnd}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 -1190 0 0 {name=MG3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 -1220 0 1 {name=l180 lab=nw}
@@ -132,16 +132,16 @@ C {lab_pin.sym} 1620 -1190 0 0 {name=l181 lab=ok}
 C {lab_pin.sym} 1660 -1160 0 1 {name=l182 lab=swg}
 C {lab_pin.sym} 1660 -1190 0 1 {name=l183 lab=nw}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 -1080 0 0 {name=MG4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1660 -1110 0 1 {name=l184 lab=gm}
+C {lab_pin.sym} 1660 -1110 0 1 {name=l184 lab=swg}
 C {lab_pin.sym} 1620 -1080 0 0 {name=l185 lab=ok}
-C {lab_pin.sym} 1660 -1050 0 1 {name=l186 lab=gnd}
+C {lab_pin.sym} 1660 -1050 0 1 {name=l186 lab=gm}
 C {lab_pin.sym} 1660 -1080 0 1 {name=l187 lab=gnd}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 -1190 0 0 {name=MG5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -1220 0 1 {name=l188 lab=nw}
 C {lab_pin.sym} 1740 -1190 0 0 {name=l189 lab=clb}
 C {lab_pin.sym} 1780 -1160 0 1 {name=l250 lab=ok}
 C {lab_pin.sym} 1780 -1190 0 1 {name=l251 lab=nw}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -1080 0 0 {name=MG6 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -1080 0 0 {name=MG6 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -1110 0 1 {name=l252 lab=ok}
 C {lab_pin.sym} 1740 -1080 0 0 {name=l253 lab=clb}
 C {lab_pin.sym} 1780 -1050 0 1 {name=l254 lab=gnd}
@@ -152,7 +152,13 @@ of VOUT and VOUT_P through MW1 and MW2, and the gate NAND runs
 from nw, so the switch is off with VGS = 0 whichever side is high.
 MW1 and MW2 are standard devices at L 1 um: with EN low the pump lets
 VOUT_P fall to about 0.5 V, and lvt ones leaked 200 nA from a held
-VOUT into it at ff_hot. MO1 closes only with EN high and cl set.} 1060 -1060 0 0 0.2 0.2 {}
+VOUT into it at ff_hot. MO1 closes only with EN high and ok high, and
+ok (from nw) is high unless clb asks to keep the switch open, so it is
+high from cold, when VOUT and clb are 0. MG1 (W 2 um) charges MO1's
+gate (about 85 fF) from VOUT as EN falls, and MG3 then takes it to nw,
+late because MG6 is weak (L 4 um). From nw alone, with VOUT and VOUT_P
+equal and neither selector on, nw fell 0.57 V below them and forward
+biased the well.} 1060 -1060 0 0 0.2 0.2 {}
 
 T {Catch-up detector, from VOUT} 1880 -1300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -1180 0 0 {name=MC1 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -185,12 +191,12 @@ C {lab_pin.sym} 2310 -1110 0 1 {name=l210 lab=cs2}
 C {lab_pin.sym} 2270 -1080 0 0 {name=l211 lab=clb}
 C {lab_pin.sym} 2310 -1050 0 1 {name=l212 lab=gnd}
 C {lab_pin.sym} 2310 -1080 0 1 {name=l213 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 -1180 0 0 {name=MC5 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -1180 0 0 {name=MC5 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -1210 0 1 {name=l214 lab=cx}
 C {lab_pin.sym} 2140 -1180 0 0 {name=l215 lab=cu}
 C {lab_pin.sym} 2180 -1150 0 1 {name=l216 lab=gnd}
 C {lab_pin.sym} 2180 -1180 0 1 {name=l217 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 2290 -1180 0 0 {name=MC6 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2290 -1180 0 0 {name=MC6 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2310 -1210 0 1 {name=l218 lab=clb}
 C {lab_pin.sym} 2270 -1180 0 0 {name=l219 lab=sb}
 C {lab_pin.sym} 2310 -1150 0 1 {name=l220 lab=cx}
@@ -220,6 +226,11 @@ C {lab_pin.sym} 2700 -1210 0 1 {name=l238 lab=vout}
 C {lab_pin.sym} 2660 -1180 0 0 {name=l239 lab=en}
 C {lab_pin.sym} 2700 -1150 0 1 {name=l240 lab=clb}
 C {lab_pin.sym} 2700 -1180 0 1 {name=l241 lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 -1080 0 0 {name=MK3 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2700 -1110 0 1 {name=l284 lab=clb}
+C {lab_pin.sym} 2660 -1080 0 0 {name=l285 lab=ok}
+C {lab_pin.sym} 2700 -1050 0 1 {name=l286 lab=gnd}
+C {lab_pin.sym} 2700 -1080 0 1 {name=l287 lab=gnd}
 C {sky130_fd_pr/nfet_01v8.sym} 2810 -1080 0 0 {name=MC7 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2830 -1110 0 1 {name=l264 lab=cu}
 C {lab_pin.sym} 2790 -1080 0 0 {name=l265 lab=start}
@@ -232,9 +243,13 @@ start (sb) and until cl is set (clb), so never in a steady state.
 MC7 clears cu through start, so it rises from 0 when the detector
 starts. cu then sets cl through MC5 and MC6, MC5 at the ground end so
 that clb rising when EN falls does not couple into cu (it lifted cu to
-2.3 V with MC5 on top). No detector node may be clamped to ground while
+2.3 V with MC5 on top). Both are W 0.42 um, because MC6's gate edge at
+the end of start lifted an unpowered clb when VOUT was still 0 from
+cold. No detector node may be clamped to ground while
 EN is low, because MC1, MC3 and MC4 would then draw from VOUT. MK1 and
-MK2 keep cl, weak at L 4 um, so MQ1 clears it as soon as EN falls. The switch thus
+MK2 keep cl, weak at L 4 um, so MQ1 clears it as soon as EN falls.
+MK3, as weak, holds clb at 0 from ok while VOUT is still absent, where
+the edges of sb and nw lifted it 0.33 V above VOUT. The switch thus
 stays open through start, whose precharge moves every pump clock,
 and until the pump has refilled VOUT_P, which a held pump leaks
 down by up to 0.9 V in 20 us at ff_hot. From cold, VOUT is 0 and
@@ -290,14 +305,19 @@ C {lab_pin.sym} 1740 -910 0 1 {name=l92 lab=en}
 C {lab_pin.sym} 1740 -880 0 1 {name=l93 lab=en}
 C {lab_pin.sym} 1740 -770 0 1 {name=l94 lab=gnd}
 C {lab_pin.sym} 1740 -800 0 1 {name=l95 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -740 0 0 {name=MS7 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -740 0 0 {name=MS7 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -770 0 1 {name=l256 lab=sb}
 C {lab_pin.sym} 1980 -740 0 0 {name=l257 lab=enb}
 C {lab_pin.sym} 2020 -710 0 1 {name=l258 lab=gnd}
 C {lab_pin.sym} 2020 -740 0 1 {name=l259 lab=gnd}
 T {MS7 holds sb at 0 while EN is low,
 where it would float at about 0.5 V,
-because the latch and the detector use it.} 2060 -760 0 0 0.2 0.2 {}
+because the latch and the detector use it.
+W 2 um so that sb, which carries the large
+last stage, follows a 1 ns fall of EN rather
+than discharging through MS3's well (0.58 V
+forward without MS7). A wider MS3 would do
+it too, but its gate couples sa below 0.} 2060 -760 0 0 0.2 0.2 {}
 T {R1 (about 0.74 Mohm) and C1 (1.6 pF) hold start at EN's level for
 about 0.8 us after EN rises, long after VIN_A has settled. The only
 charge EN delivers is C1's and the three stages' gates, once. MD1 (lvt)
@@ -374,7 +394,7 @@ and VOUT is still absent. Without it the step coupled hold to
 at L 0.15 um these devices leaked 37 nA from a held VOUT at ff_hot.} 1060 -340 0 0 0.2 0.2 {}
 
 T {Re-enable latch, from VOUT} 40 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -480 0 0 {name=MR1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -480 0 0 {name=MR1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -510 0 1 {name=l120 lab=vout}
 C {lab_pin.sym} 80 -480 0 0 {name=l121 lab=en}
 C {lab_pin.sym} 120 -450 0 1 {name=l122 lab=enb}
@@ -399,28 +419,18 @@ C {lab_pin.sym} 380 -430 0 1 {name=l140 lab=latb}
 C {lab_pin.sym} 340 -400 0 0 {name=l141 lab=lat}
 C {lab_pin.sym} 380 -370 0 1 {name=l142 lab=gnd}
 C {lab_pin.sym} 380 -400 0 1 {name=l143 lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MR7 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 -330 0 1 {name=l144 lab=vout}
-C {lab_pin.sym} 80 -300 0 0 {name=l145 lab=ready}
-C {lab_pin.sym} 120 -270 0 1 {name=l146 lab=lx1}
-C {lab_pin.sym} 120 -300 0 1 {name=l147 lab=vout}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -220 0 0 {name=MR10 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -250 0 1 {name=l148 lab=lat}
 C {lab_pin.sym} 80 -220 0 0 {name=l149 lab=ready}
 C {lab_pin.sym} 120 -190 0 1 {name=l150 lab=gnd}
 C {lab_pin.sym} 120 -220 0 1 {name=l151 lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 230 -300 0 0 {name=MR8 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 250 -330 0 1 {name=l152 lab=lx1}
-C {lab_pin.sym} 210 -300 0 0 {name=l153 lab=sb}
-C {lab_pin.sym} 250 -270 0 1 {name=l154 lab=lx2}
-C {lab_pin.sym} 250 -300 0 1 {name=l155 lab=vout}
 C {sky130_fd_pr/nfet_01v8.sym} 230 -220 0 0 {name=MR11 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 250 -250 0 1 {name=l156 lab=lat}
 C {lab_pin.sym} 210 -220 0 0 {name=l157 lab=sb}
 C {lab_pin.sym} 250 -190 0 1 {name=l158 lab=gnd}
 C {lab_pin.sym} 250 -220 0 1 {name=l159 lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -300 0 0 {name=MR9 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -330 0 1 {name=l160 lab=lx2}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -300 0 0 {name=MR9 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -330 0 1 {name=l160 lab=vout}
 C {lab_pin.sym} 340 -300 0 0 {name=l161 lab=latb}
 C {lab_pin.sym} 380 -270 0 1 {name=l162 lab=lat}
 C {lab_pin.sym} 380 -300 0 1 {name=l163 lab=vout}
@@ -436,8 +446,10 @@ once the comparator is awake, and sb clears it at the end of start
 in any case: a VOUT below the comparator's valid level never brings
 ready, and the ring then runs as from cold. sb is 0 through start
 and while EN is low. Every device W 0.42 um at L 0.5 um for leakage,
-except MR4 at L 2 um: MR5 overrides it when EN falls, so no series pfet
-is needed there, whose middle node swung to -0.6 V when it floated.} 40 -150 0 0 0.2 0.2 {}
+except the pull-ups MR4 and MR9 at L 2 um. Each is a single weak
+pfet that the nfets beside it override, so neither gate has a series
+stack: the floating middle nodes of such stacks were coupled to
+-0.6 V and to 0.44 V above VOUT.} 40 -150 0 0 0.2 0.2 {}
 
 T {Wire load estimates} 1600 -600 0 0 0.3 0.3 {}
 C {capa.sym} 1640 -500 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
