@@ -221,7 +221,7 @@ C {lab_pin.sym} 2570 -1110 0 1 {name=l234 lab=cl}
 C {lab_pin.sym} 2530 -1080 0 0 {name=l235 lab=clb}
 C {lab_pin.sym} 2570 -1050 0 1 {name=l236 lab=gnd}
 C {lab_pin.sym} 2570 -1080 0 1 {name=l237 lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 2680 -1180 0 0 {name=MQ1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 -1180 0 0 {name=MQ1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2700 -1210 0 1 {name=l238 lab=vout}
 C {lab_pin.sym} 2660 -1180 0 0 {name=l239 lab=en}
 C {lab_pin.sym} 2700 -1150 0 1 {name=l240 lab=clb}
@@ -249,7 +249,9 @@ cold. No detector node may be clamped to ground while
 EN is low, because MC1, MC3 and MC4 would then draw from VOUT. MK1 and
 MK2 keep cl, weak at L 4 um, so MQ1 clears it as soon as EN falls.
 MK3, as weak, holds clb at 0 from ok while VOUT is still absent, where
-the edges of sb and nw lifted it 0.33 V above VOUT. The switch thus
+the edges of sb and nw lifted it 0.33 V above VOUT. MQ1 is W 2 um so
+that it overrides MK2 and MK3 together as EN falls: at W 0.42 um clb
+stuck midway and drew about 5 uA from VOUT. The switch thus
 stays open through start, whose precharge moves every pump clock,
 and until the pump has refilled VOUT_P, which a held pump leaks
 down by up to 0.9 V in 20 us at ff_hot. From cold, VOUT is 0 and
