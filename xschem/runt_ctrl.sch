@@ -179,7 +179,7 @@ C {lab_pin.sym} 2050 -1180 0 1 {name=l201 lab=vout_p}
 C {sky130_fd_pr/nfet_01v8.sym} 2030 -1080 0 0 {name=MC4 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2050 -1110 0 1 {name=l202 lab=cu}
 C {lab_pin.sym} 2010 -1080 0 0 {name=l203 lab=cg}
-C {lab_pin.sym} 2050 -1050 0 1 {name=l204 lab=cs}
+C {lab_pin.sym} 2050 -1050 0 1 {name=l204 lab=cs4}
 C {lab_pin.sym} 2050 -1080 0 1 {name=l205 lab=gnd}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 -1080 0 0 {name=MC9 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -1110 0 1 {name=l206 lab=cs}
@@ -231,6 +231,16 @@ C {lab_pin.sym} 2700 -1110 0 1 {name=l284 lab=clb}
 C {lab_pin.sym} 2660 -1080 0 0 {name=l285 lab=ok}
 C {lab_pin.sym} 2700 -1050 0 1 {name=l286 lab=gnd}
 C {lab_pin.sym} 2700 -1080 0 1 {name=l287 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 3070 -1080 0 0 {name=MC12 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3090 -1110 0 1 {name=l288 lab=cs4}
+C {lab_pin.sym} 3050 -1080 0 0 {name=l289 lab=sb}
+C {lab_pin.sym} 3090 -1050 0 1 {name=l290 lab=cs5}
+C {lab_pin.sym} 3090 -1080 0 1 {name=l291 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -1080 0 0 {name=MC13 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -1110 0 1 {name=l292 lab=cs5}
+C {lab_pin.sym} 3180 -1080 0 0 {name=l293 lab=clb}
+C {lab_pin.sym} 3220 -1050 0 1 {name=l294 lab=gnd}
+C {lab_pin.sym} 3220 -1080 0 1 {name=l295 lab=gnd}
 C {sky130_fd_pr/nfet_01v8.sym} 2810 -1080 0 0 {name=MC7 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2830 -1110 0 1 {name=l264 lab=cu}
 C {lab_pin.sym} 2790 -1080 0 0 {name=l265 lab=start}
@@ -246,7 +256,10 @@ that clb rising when EN falls does not couple into cu (it lifted cu to
 2.3 V with MC5 on top). Both are W 0.42 um, because MC6's gate edge at
 the end of start lifted an unpowered clb when VOUT was still 0 from
 cold. No detector node may be clamped to ground while
-EN is low, because MC1, MC3 and MC4 would then draw from VOUT. MK1 and
+EN is low, because MC1, MC3 and MC4 would then draw from VOUT. For the
+same reason MC4 has its own enable pair (MC12, MC13) beside MC9 and
+MC10: with one shared source, 10 nA ran from VOUT through MC1, MC3, MC4
+and MC2 into the discharged VOUT_P while EN was low. MK1 and
 MK2 keep cl, weak at L 4 um, so MQ1 clears it as soon as EN falls.
 MK3, as weak, holds clb at 0 from ok while VOUT is still absent, where
 the edges of sb and nw lifted it 0.33 V above VOUT. MQ1 is W 2 um so
