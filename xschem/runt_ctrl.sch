@@ -246,29 +246,27 @@ C {lab_pin.sym} 2830 -1110 0 1 {name=l264 lab=cu}
 C {lab_pin.sym} 2790 -1080 0 0 {name=l265 lab=start}
 C {lab_pin.sym} 2830 -1050 0 1 {name=l266 lab=gnd}
 C {lab_pin.sym} 2830 -1080 0 1 {name=l267 lab=gnd}
-T {A common-gate comparator: MC1 and MC3 are diodes from VOUT, and MC2
-and MC4 copy them from VOUT_P, so cu rises once VOUT_P has caught up
-with VOUT. It draws current (under 1 uA, MC3 at L 8 um) only after
-start (sb) and until cl is set (clb), so never in a steady state.
-MC7 clears cu through start, so it rises from 0 when the detector
-starts. cu then sets cl through MC5 and MC6, MC5 at the ground end so
-that clb rising when EN falls does not couple into cu (it lifted cu to
-2.3 V with MC5 on top). Both are W 0.42 um, because MC6's gate edge at
-the end of start lifted an unpowered clb when VOUT was still 0 from
-cold. No detector node may be clamped to ground while
-EN is low, because MC1, MC3 and MC4 would then draw from VOUT. For the
-same reason MC4 has its own enable pair (MC12, MC13) beside MC9 and
-MC10: with one shared source, 10 nA ran from VOUT through MC1, MC3, MC4
-and MC2 into the discharged VOUT_P while EN was low. MK1 and
-MK2 keep cl, weak at L 4 um, so MQ1 clears it as soon as EN falls.
-MK3, as weak, holds clb at 0 from ok while VOUT is still absent, where
-the edges of sb and nw lifted it 0.33 V above VOUT. MQ1 is W 2 um so
-that it overrides MK2 and MK3 together as EN falls: at W 0.42 um clb
-stuck midway and drew about 5 uA from VOUT. The switch thus
-stays open through start, whose precharge moves every pump clock,
-and until the pump has refilled VOUT_P, which a held pump leaks
-down by up to 0.9 V in 20 us at ff_hot. From cold, VOUT is 0 and
-cu rises with VOUT_P, so the switch closes as before.} 1880 -1000 0 0 0.2 0.2 {}
+T {The switch stays open through start, whose precharge moves every
+pump clock, and until the pump has refilled VOUT_P, which a held pump
+leaks down by up to 0.9 V in 20 us at ff_hot. MC1 and MC3 are diodes
+from VOUT and MC2 and MC4 copy them from VOUT_P, a common-gate
+comparator, so cu rises once VOUT_P has caught up with VOUT. It draws
+under 1 uA (MC3 and MC4 at L 8 um), only after start (sb) and until cl
+is set (clb), so never in a steady state. From cold VOUT is 0, cu rises
+with VOUT_P and the switch closes as before.
+
+MC7 clears cu through start. MC5 sits at the ground end of the set
+pair, because clb rising as EN falls lifted cu to 2.3 V through MC5's
+channel when it was on top. MC5 and MC6 are W 0.42 um: MC6's gate edge
+at the end of start lifts clb, still unpowered from cold. MK1 and MK2
+keep cl, weak at L 4 um, and MQ1 (W 2 um) overrides both them and MK3
+as EN falls (at W 0.42 um clb stuck midway and drew 5 uA). MK3 holds
+clb at 0 from ok while VOUT is absent.
+
+No detector node may be clamped to ground while EN is low, because
+MC1, MC3 and MC4 would then draw from VOUT. For the same reason MC4
+has its own enable pair (MC12, MC13): with a source shared with MC3,
+10 nA ran from VOUT through MC2 into the discharged VOUT_P.} 1880 -1000 0 0 0.2 0.2 {}
 
 T {Start one-shot} 1060 -940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -840 0 0 {name=R1 L=800 model=res_high_po_0p35 mult=1 spiceprefix=X}
@@ -340,8 +338,9 @@ dumps dly into EN when EN falls, leaving about 0.5 V, so start lasts
 0.34 us even after 0.2 us low. When EN falls in 1 ns, dly is still
 at EN's level while sa is already at 0, and sa dips below 0 through
 MS1's well. MD1 is W 4 um so that dly follows EN within a few ns
-(2.04 V across MS1 and MS2 at W 1 um, 2.03 V now). Three stages give start a fall of a few
-ns, which the ring's release kick needs: with one stage it fell in
+(2.04 V across MS1 and MS2 at W 1 um, 2.03 V at W 4 um). Three
+stages give start a fall of a few ns, which the ring's release kick
+needs: with one stage it fell in
 0.5 us and the ring crept for 14 us at ss_cold. Each pfet sits on EN,
 so its node follows a falling EN through its channel.} 1060 -740 0 0 0.2 0.2 {}
 
