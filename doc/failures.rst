@@ -68,6 +68,16 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    450 ns. The divider lead covers the first approach only. A clocked stage on
    a ring phase or a frequency clamp at high VIN are the candidate fixes.
 
+1.12 Divider lagging on fast steps
+   The divstep bench (VOUT stepped by 150 mV in 10 ns, the comparator as
+   load) showed that a step moved the tap by only 0.313 to 0.322 of the step
+   over the corners, so the tap lagged by up to 9.5 mV and recovered over
+   about 20 us. The sheet had claimed a lead. C1 went from 1.19 to 1.30 pF:
+   0.329 to 0.336 of the step and at most 3.3 mV of error. Halving both
+   capacitors to cut the charge they take at each enable was tried and
+   dropped, because the resistors' own capacitance then spread the ratio to
+   0.324 to 0.337 (5.6 mV at ss_cold).
+
 2. Ring cell
 ============
 
@@ -209,10 +219,20 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    (20 to 50 um), the kick pfets, the hold latches or Mp1 did not move it. The
    cause is not found yet.
 
-2.15 Held pump drains VOUT at ff_hot (open)
-   With the ring held, about 1.1 uA flows back from VOUT through the stopped
-   pump at ff_hot, VIN 0.40 V (harness with VOUT held at 1.80 V), against a
-   budget of 100 nA. The lvt pump switches leak at VGS of 0 and 70 C.
+2.15 Held pump draining VOUT at ff_hot
+   With the ring held, about 1.1 uA flowed back from VOUT_P at ff_hot, VIN
+   0.40 V, against a budget of 100 nA. Probes on every pump terminal found
+   two paths. In each frozen stage one lvt pfet and the DNW selector sat at
+   VGS 0 with the stage voltage across them, leaking 39 nA/um, and the
+   current ran down the chain into VIN_A and VIN_B (into GND through bank B
+   in range L). Once that was cut, each boosted N_bp rail drooped about
+   29 mV/us through its off precharge pfet, the pump clock followed through
+   D2, and VOUT refilled the top stage. The pump pfets are now L 0.8 um (W 20
+   to keep their drive, W 8 let the drain run 0.34 V past its n-well), the
+   DNW selectors L 0.8 um, bank B's precharge pfets L 0.5 um, and the ring's
+   precharge pfets L 0.4 um W 40. `make oneoff-backflow` gives 68 nA (range
+   H) and 61 nA (range L) at ff_hot. The ring is about 10 % slower at
+   ss_cold (0.75 against 0.84 MHz).
 
 2.16 Wire loads missing on the ring rails (open)
    A last reading of the cell found no wire estimate on N_bp, N_bn, the
@@ -310,10 +330,30 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    32 us instead of 47 us.
 
 4.14 VOUT pulled down at re-enable (open)
-   With EN low the pump output VOUT_P discharges, and when EN rises again
-   the output switch joins the charged VOUT to it: VOUT falls to 0.79 V at
-   tt and 1.44 V at ff_hot in the reenable bench. The switch should close
-   only once VOUT_P has caught up, which belongs with the re-enable latch.
+   With EN low the ring ran down on the floating VIN_A, VOUT_P discharged,
+   and when EN rose again the output switch joined the charged VOUT to the
+   pump's flying capacitors: VOUT fell to 0.79 V at tt and 1.44 V at ff_hot.
+   A latch powered from VOUT now holds the ring from EN falling until the
+   comparator's ready, so VOUT_P stays charged, and the output switch closes
+   only once a comparator enabled for the purpose finds VOUT_P at VOUT or
+   above. The lowest VOUT after the re-enable is now 1.61 V at tt and
+   1.55 V at ff_hot (VIN 0.40 V). The remaining loss is charge that VOUT
+   itself supplies: about 45 mV as the comparator and control turn off when
+   EN falls, about 90 mV within 50 ns of EN rising, when the divider's
+   lower end is pulled to ground and C1 recharges, and about 70 mV while the
+   comparator's bias starts and the start one-shot holds the ring. The
+   divider's capacitors restore the tap by charge sharing after any off
+   time, which is why they are kept.
+
+4.15 Control devices at EN's and VOUT's levels
+   The device-voltage one-off found 2.07 V between gate and body of the
+   output switch and its gate inverter while VOUT_P overshot, and a start
+   stage at 2.04 V. The switch gate is now charged from VOUT, the one-shot's
+   discharge diode is W 4 so the delay node follows a falling EN, and the
+   one-shot's middle node is held at 0 while EN is low. The start stage
+   still sees 2.03 V when EN falls in 1 ns, and its well is 0.45 V forward
+   at ff_hot and 0.64 V at ss_cold, VIN 0.25 V, where VOUT never rises to
+   power the clamp (open, device_voltage).
 
 5. Benches
 ==========
