@@ -104,10 +104,20 @@ make test    # netlists the schematics and runs the project's own tests
 
 `.ci/run` installs the packages, runs both, then `signoff run` on every configuration in
 `signoff/`, and prints the open list and the wall time. The one-off checks of the design review
-run outside CI: `make oneoff-r2` (start from all nodes at 0, at three corners), `make
-oneoff-enpulse` (EN low for 0.2, 2 and 20 us during start-up), `make oneoff-dcstart` (EN tied
-high before VIN appears), and `make oneoff-r3` (device voltages at ff_hot, VIN 0.40 V and ss_cold,
-VIN 0.25 V). `make figures` redraws the datasheet plots from a whole run and `make oneoff-r2`.
+run outside CI and are listed below.
+
+| Target                 | Run                                                                        |
+|------------------------|----------------------------------------------------------------------------|
+| `make oneoff-r2`       | start from all nodes at 0, at three corners                                |
+| `make oneoff-enpulse`  | EN low for 0.2, 2 and 20 us during start-up, tt and ss_cold                |
+| `make oneoff-dcstart`  | EN tied high before VIN appears, tt and ss_cold                            |
+| `make oneoff-r3`       | device voltages at ff_hot, VIN 0.40 V and ss_cold, VIN 0.25 V              |
+| `make oneoff-reenable` | re-enable with VOUT fallen to 1.3 and 0.8 V, with and without 1 uA         |
+| `make oneoff-backflow` | charge back from VOUT_P through the held pump, both ranges, ff_hot and tt  |
+| `make oneoff-abuse`    | RANGE switched, VIN stepped from 0.25 to 0.40 V, VIN at 0.45 V, at tt      |
+| `make crossings`       | the short benches at ss 70 C, ff 0 C, res/cap against the transistors, and ff_hot at VIN 0.25 V |
+
+`make figures` redraws the datasheet plots from a whole run and `make oneoff-r2`.
 
 ## 5. Layout of the repository
 
