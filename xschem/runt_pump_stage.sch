@@ -195,4 +195,7 @@ M12, M14 at L 0.8 um: held, they sit at VGS 0 across the
 stage as M3 does. W 3 um: at W 1 um the well lagged by
 0.32 V. L 0.5 um raised the held back-flow to 114 nA.
 M11, M13 in series tie the well to hi only while x and y are
-both low, and see no voltage when held, so L 0.35 um.} 860 160 0 0 0.2 0.2 {}
+both low, and see no voltage when held, so L 0.35 um.
+At a slow start the well sits near the peaks of x and y, up to
+0.7 V above hi, and the body effect slows the pfets: startup
+t90 at ss_cold went from 38 us to 51 us.} 860 160 0 0 0.2 0.2 {}
