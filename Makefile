@@ -70,8 +70,10 @@ oneoff-dcstart: netlists
 	for corner in tt ss_cold; do signoff sim $(ONEOFF) dcstart --corner $$corner --out build/oneoff/dcstart_$$corner || exit 1; done
 
 oneoff-r3: netlists build/oneoff/r3_stress.sp
-	signoff sim $(ONEOFF) r3 --corner ff_hot --at vdd=0.40 --out build/oneoff/r3_ff_hot
-	signoff sim $(ONEOFF) r3 --corner ss_cold --at vdd=0.25 --out build/oneoff/r3_ss_cold
+	status=0; \
+	signoff sim $(ONEOFF) r3 --corner ff_hot --at vdd=0.40 --out build/oneoff/r3_ff_hot || status=1; \
+	signoff sim $(ONEOFF) r3 --corner ss_cold --at vdd=0.25 --out build/oneoff/r3_ss_cold || status=1; \
+	exit $$status
 
 oneoff-backflow: netlists
 	for range in 1 0; do \
@@ -81,7 +83,9 @@ oneoff-backflow: netlists
 ABUSE := abuse_range abuse_vinstep abuse_vin045
 
 oneoff-abuse: netlists $(ABUSE:%=build/oneoff/%.sp)
-	for bench in $(ABUSE); do signoff sim $(ONEOFF) $$bench --corner tt --out build/oneoff/$$bench || exit 1; done
+	status=0; \
+	for bench in $(ABUSE); do signoff sim $(ONEOFF) $$bench --corner tt --out build/oneoff/$$bench || status=1; done; \
+	exit $$status
 
 # Stress decks end in the device-voltage checks of every device in runt_top
 build/oneoff/devvolt.ctl: benches/devvolt.py $(NETLISTS) spice/runt_core.spice spice/runt_top.spice
@@ -96,21 +100,21 @@ build/oneoff/%.sp: benches/oneoff/%.sp build/oneoff/devvolt.ctl
 
 # ---- crossings of the corners, outside CI ----
 
-CROSSINGS   := benches/crossings.toml
-CROSS_AT    := --at vdd=0.30 --at iload=1e-6 --at range=1
-CROSS_RUN    = signoff sim $(CROSSINGS) $(1) --corner $(2) $(3) --out build/crossings/$(1)_$(4) || exit 1;
+CROSSINGS := benches/crossings.toml
+CROSS_AT  := --at vdd=0.30 --at iload=1e-6 --at range=1
 
+# Every run goes ahead after a miss; the target fails at the end if any did.
 crossings: netlists
+	status=0; \
 	for corner in ss_hot ff_cold ss_rclow ff_rchigh; do \
-	  $(call CROSS_RUN,divstep,$$corner,,$$corner) \
-	  $(call CROSS_RUN,compstart,$$corner,,$$corner) \
-	  $(call CROSS_RUN,ring,$$corner,,$$corner) \
-	  $(call CROSS_RUN,startup,$$corner,,$$corner) \
-	  $(call CROSS_RUN,reg,$$corner,$(CROSS_AT),$$corner) \
-	done
-	$(call CROSS_RUN,ring,ff_hot,--at vdd=0.25,ff_hot_025)
-	$(call CROSS_RUN,startup,ff_hot,--at vdd=0.25,ff_hot_025)
-	$(call CROSS_RUN,reg,ff_hot,--at vdd=0.25 --at iload=0 --at range=1,ff_hot_025)
+	  for bench in divstep compstart ring startup; do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out build/crossings/$${bench}_$$corner || status=1; done; \
+	  signoff sim $(CROSSINGS) reg --corner $$corner --samples 0 $(CROSS_AT) --out build/crossings/reg_$$corner || status=1; done; \
+	for bench in ring startup; do \
+	  signoff sim $(CROSSINGS) $$bench --corner ff_hot --samples 0 --at vdd=0.25 --out build/crossings/$${bench}_ff_hot_025 || status=1; done; \
+	signoff sim $(CROSSINGS) reg --corner ff_hot --samples 0 --at vdd=0.25 --at iload=0 --at range=1 \
+	  --out build/crossings/reg_ff_hot_025 || status=1; \
+	exit $$status
 
 # ---- datasheet plots, from a whole sign-off run and make oneoff-r2 ----
 
