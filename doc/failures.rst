@@ -65,8 +65,27 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    A continuous comparator biased at 0.3 uA with an 8 mV offset budget
    integrates its overdrive on about 15 fF, so TAP crossing to stop takes 140
    to 250 ns against the 20 ns budget, and restart takes 550 to 950 ns against
-   450 ns. The divider lead covers the first approach only. A clocked stage on
-   a ring phase or a frequency clamp at high VIN are the candidate fixes.
+   450 ns. The divider lead covers the first approach only. On the rebuilt
+   ring the comparator alone (20 pF, VOUT from a source) takes 108 to 166 ns
+   from TAP crossing to stop at 1 to 2.5 mV/ns and 600 to 660 ns to restart
+   in a real regulation cycle.
+
+   A slope sensor (200 fF from VOUT) feeding the mirror node, leading the
+   restart on a droop and the stop on a rise, a tail boost held 2 us after
+   each stop, and the start-up kick taken off the bias once ready brought
+   the restart to 250 to 315 ns and the stop path to 97 to 156 ns. The
+   lowest VOUT at ff_hot, 0.30 V, 2 uA rose from 1.693 to 1.718 V, but the
+   highest at 0.40 V, 1 uA went from 1.898 to 1.918 V and the re-enable
+   maximum at tt from 1.854 to 1.883 V. Ten subsets and variants were run
+   against the same pump and control (the kick change alone, the droop lead
+   alone, gated leads, hold lengths of 1 and 2 us, a hold only while VOUT
+   droops, thresholds on the lead, the hysteresis sink at L 6, 8 and 12 um).
+   Every one that raised the lowest VOUT also put the highest at 0.40 V,
+   1 uA over 1.90 V: the stop path itself stayed at 105 to 108 ns, and the
+   earlier restart moved the ring's phase so that a whole pump transfer
+   (13 to 15 mV against 7.6 mV) landed as hold rose. None was kept. Node a
+   falling to about 0.15 V at each restart sets most of the stop latency,
+   and a floor on it is the next candidate.
 
 1.12 Divider lagging on fast steps
    The divstep bench (VOUT stepped by 150 mV in 10 ns, the comparator as
@@ -441,3 +460,26 @@ the row.
 6.3 startup_t90 (ss_cold)
    First cut: never reached 1.62 V. Rebuilt ring: 50.5 us, then 47.2 us with
    2.2 pF flying caps, then 32.2 us with the sharp start edge. Met.
+
+6.4 reg_h_max (ff_hot, VIN 0.40 V)
+   First cut: 1.986 V. Rebuilt ring: 1.907 V at 1 uA. Compensated divider
+   and the held-pump fix: 1.898 V at 1 uA and 1.904 V with no load. Slope
+   leads and a held boost in the comparator (1.11): 1.918 V. Open, at its
+   best figure of 1.904 V; the comparator's stop path of about 105 ns at
+   1 to 2 mV/ns of VOUT slope sets it.
+
+6.5 reg_h_min (ff_hot, VIN 0.30 V, 2 uA)
+   First cut: 1.643 V. Rebuilt ring: 1.676 V. Compensated divider and the
+   held-pump fix: 1.693 V. Slope-driven restart in the comparator: 1.718 V,
+   dropped for the overshoot it caused (1.11). Open at 1.693 V.
+
+6.6 comp_startup_trip (1 V/us ramp)
+   First cut: 1.936 V at tt. Rebuilt ring: 1.932 V. Compensated divider:
+   1.810 V tt, 1.842 V ss_cold, 1.874 V ff_hot. Comparator with slope leads:
+   1.834 to 1.849 V, dropped (1.11). Open at 1.874 V (ff_hot).
+
+6.7 reenable_min (VIN 0.40 V, no load)
+   First cut and rebuilt ring: VOUT fell to 0.79 V (tt) and 1.44 V (ff_hot)
+   as the output switch closed on a discharged pump. Re-enable latch and
+   catch-up switch: 1.61 V (tt), 1.55 V (ff_hot). The charge budget of
+   4.14 gives the rest.
