@@ -272,6 +272,19 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    going 0.40 V below ground. Open: 0.36 V at ss_cold, VIN 0.40 V, with the
    clocks held at full swing before RUN.
 
+3.2 Pump junctions forward in start-up transfers
+   Each stage output has 2 pF, and the next stage's flying caps drag it by
+   about 0.5 V a half cycle at start-up, so a drain being refilled fell up
+   to 0.56 to 0.70 V below a p-well tied to lo, and a pfet drain rose
+   0.52 V above an n-well tied to hi (ff_hot, VIN 0.40 V). Each nfet now
+   has its own p-well held at the lower of lo and its drain, and the two
+   pfets share one n-well held at the highest of hi, x and y, each by a
+   small selector pair. The worst pump junction is 0.27 V in the
+   device-voltage and abuse one-offs. The cost (open): during a slow
+   start the shared n-well sits up to 0.7 V above hi, startup_t90 at
+   ss_cold went from 38 to 45 us, and open loop at ss_cold with 2 uA now
+   collapses to 0.004 V, where the previous stage sagged to about 1.0 V.
+
 4. Control block
 ================
 
@@ -463,23 +476,28 @@ the row.
 
 6.4 reg_h_max (ff_hot, VIN 0.40 V)
    First cut: 1.986 V. Rebuilt ring: 1.907 V at 1 uA. Compensated divider
-   and the held-pump fix: 1.898 V at 1 uA and 1.904 V with no load. Slope
-   leads and a held boost in the comparator (1.11): 1.918 V. Open, at its
-   best figure of 1.904 V; the comparator's stop path of about 105 ns at
-   1 to 2 mV/ns of VOUT slope sets it.
+   and the held-pump fix: 1.898 V at 1 uA and 1.904 V with no load (block
+   runs). Slope leads and a held boost in the comparator (1.11): 1.918 V.
+   Last whole run: 1.901 V at 2 uA, 1.897 V with no load. Open; the
+   comparator's stop path of about 105 ns at 1 to 2 mV/ns sets it.
 
 6.5 reg_h_min (ff_hot, VIN 0.30 V, 2 uA)
    First cut: 1.643 V. Rebuilt ring: 1.676 V. Compensated divider and the
    held-pump fix: 1.693 V. Slope-driven restart in the comparator: 1.718 V,
-   dropped for the overshoot it caused (1.11). Open at 1.693 V.
+   dropped for the overshoot it caused (1.11). Last whole run: ff_hot
+   0.30 V 2 uA stopped with timestep too small, 1.688 V at ff_hot 0.40 V
+   2 uA, and no regulation at ss_cold 0.30 V 2 uA. Open.
 
 6.6 comp_startup_trip (1 V/us ramp)
    First cut: 1.936 V at tt. Rebuilt ring: 1.932 V. Compensated divider:
    1.810 V tt, 1.842 V ss_cold, 1.874 V ff_hot. Comparator with slope leads:
-   1.834 to 1.849 V, dropped (1.11). Open at 1.874 V (ff_hot).
+   1.834 to 1.849 V, dropped (1.11). Last whole run: 1.874 V (ff_hot). Open.
 
 6.7 reenable_min (VIN 0.40 V, no load)
    First cut and rebuilt ring: VOUT fell to 0.79 V (tt) and 1.44 V (ff_hot)
    as the output switch closed on a discharged pump. Re-enable latch and
-   catch-up switch: 1.61 V (tt), 1.55 V (ff_hot). The charge budget of
-   4.14 gives the rest.
+   catch-up switch: 1.61 V (tt), 1.55 V (ff_hot). A warm restart that
+   ends the start one-shot once ready rises, and a diode that closes S_A
+   at once, gave 1.666 V (tt) and 1.600 V (ff_hot) in block runs, but its
+   whole sign-off run failed and it was not merged. Open at 1.55 V; the
+   charge budget of 4.14 gives the rest.
