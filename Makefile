@@ -54,20 +54,28 @@ signoff: netlists
 ONEOFF := benches/oneoff.toml
 
 oneoff-r2: netlists
-	for corner in tt ss_cold ff_hot; do signoff sim $(ONEOFF) r2 --corner $$corner --out build/oneoff/r2_$$corner || exit 1; done
+	status=0; \
+	for corner in tt ss_cold ff_hot; do signoff sim $(ONEOFF) r2 --corner $$corner --out build/oneoff/r2_$$corner || status=1; done; \
+	exit $$status
 
 oneoff-enpulse: netlists
+	status=0; \
 	for bench in enpulse_0u2 enpulse_2u enpulse_20u; do \
-	  for corner in tt ss_cold; do signoff sim $(ONEOFF) $$bench --corner $$corner --out build/oneoff/$${bench}_$$corner || exit 1; done; done
+	  for corner in tt ss_cold; do signoff sim $(ONEOFF) $$bench --corner $$corner --out build/oneoff/$${bench}_$$corner || status=1; done; done; \
+	exit $$status
 
 oneoff-reenable: netlists
+	status=0; \
 	for bench in reenable_1v3 reenable_0v8; do for load in 0 1e-6; do \
 	  for corner in tt ss_cold; do signoff sim $(ONEOFF) $$bench --corner $$corner \
-	    --at vdd=0.30 --at iload=$$load --at range=1 --out build/oneoff/$${bench}_$${load}_$$corner || exit 1; \
-	  done; done; done
+	    --at vdd=0.30 --at iload=$$load --at range=1 --out build/oneoff/$${bench}_$${load}_$$corner || status=1; \
+	  done; done; done; \
+	exit $$status
 
 oneoff-dcstart: netlists
-	for corner in tt ss_cold; do signoff sim $(ONEOFF) dcstart --corner $$corner --out build/oneoff/dcstart_$$corner || exit 1; done
+	status=0; \
+	for corner in tt ss_cold; do signoff sim $(ONEOFF) dcstart --corner $$corner --out build/oneoff/dcstart_$$corner || status=1; done; \
+	exit $$status
 
 oneoff-r3: netlists build/oneoff/r3_stress.sp
 	status=0; \
@@ -76,9 +84,11 @@ oneoff-r3: netlists build/oneoff/r3_stress.sp
 	exit $$status
 
 oneoff-backflow: netlists
+	status=0; \
 	for range in 1 0; do \
-	  signoff sim $(ONEOFF) backflow --corner ff_hot --at vdd=0.40 --at range=$$range --out build/oneoff/backflow_ff_hot_$$range || exit 1; \
-	  signoff sim $(ONEOFF) backflow --corner tt --at vdd=0.40 --at range=$$range --out build/oneoff/backflow_tt_$$range || exit 1; done
+	  signoff sim $(ONEOFF) backflow --corner ff_hot --at vdd=0.40 --at range=$$range --out build/oneoff/backflow_ff_hot_$$range || status=1; \
+	  signoff sim $(ONEOFF) backflow --corner tt --at vdd=0.40 --at range=$$range --out build/oneoff/backflow_tt_$$range || status=1; done; \
+	exit $$status
 
 ABUSE := abuse_range abuse_vinstep abuse_vin045
 

@@ -148,11 +148,10 @@ The findings and their state are listed below.
        VOUT's ramp; RUN follows EN after about 1 us.
      - the project's own row reenable_max (reenable bench: start-up, EN low
        from 30 to 50 us, highest VOUT from 50 to 70 us, VIN 0.40 V, range H)
-     - First cut: 1.915 V at ff_hot. Rebuilt circuit, last whole run: met
-       at 1.899 V (tt and ff_hot), 1 mV inside the limit and 1.905 V in a
-       run before the start edge was sharpened. VOUT falls to 0.79 V (tt)
-       when the output switch closes on the discharged pump side (open,
-       reenable_min); the re-enable latch is not built.
+     - First cut: 1.915 V at ff_hot. With the re-enable latch (P3), last
+       whole run: met at 1.876 V (tt), 1.853 V (ss_cold) and 1.893 V
+       (ff_hot). The lowest VOUT after the re-enable is open (reenable_min,
+       see P3).
    * - N2
      - The first overshoot after enable at VIN 0.40 V is excluded from every
        row.
@@ -167,16 +166,20 @@ The findings and their state are listed below.
      - serious
      - Suggested: stop freezes each cell, and only EN low forces the start
        state.
-     - rows reg_h_max, reg_mc_max
-     - Fixed with the rebuilt ring: hold opens a pass pair in every phase
-       line and the ring freezes where it is (see S7 and Q3 in section 3).
+     - rows reg_h_max, reg_mc_max; reg's after_stop_mv (rise of VOUT
+       after stop rises, against 15 mV)
+     - Stop no longer forces the start state: hold opens a pass pair in
+       every phase line and the ring freezes where it is (Q3). The rise
+       after stop is still over 15 mV at VIN 0.40 V (20 to 30 mV at ff_hot,
+       first cut 9 mV), because the edges launched within the stop path
+       land after it, so stop_freeze stays in the open list (see Q1).
 
 3. Findings on the first cut and the revised plan
 =================================================
 
-The cases of the second to fourth rounds that this work covers are listed
-below. P2, P3, P5, Q1, Q4, S4 and S5 concern the comparator, the divider and
-the re-enable latch, which are the next piece of work.
+The cases of the second to fourth rounds are listed below. P5 (the
+capability budget at ss_cold, VIN 0.25 V) is covered by the rows reg_l_min
+and reg_h25_min, which stay open (section 9 of the datasheet).
 
 .. list-table::
    :header-rows: 1
@@ -217,25 +220,49 @@ the re-enable latch, which are the next piece of work.
      - en_current met: 1.0 nA worst (ff_hot), after a 370 kohm gate line
        into S_A and S_B took it from 14 nA. idle_pin counts every pin:
        2.30 uW (range L, tt).
+   * - S4
+     - The divider lagged (capacitive ratio 0.284 against 1/3), so TAP
+       trailed VOUT by up to 103 mV after start-up.
+     - serious
+     - C1 and C2 of runt_div sized for a capacitive ratio of 1/3 with the
+       comparator's input as load (C1 1.30 pF); no lead is credited.
+     - divstep bench, the project's own row divider_lag (5 mV) at every
+       corner and at the crossings; reg_h_max, comp_startup_trip
+     - divider_lag met: 3.34 mV worst in the last whole run, 3.7 mV worst
+       at the crossings. The tap now follows a 150 mV step within 0.329 to
+       0.336 of it. The overshoot that S4 caused is now set by the
+       comparator's stop path (P2).
+   * - S5
+     - Slow restart: 1.2 to 3.6 us from TAP falling to the first ring edge,
+       90 to 130 mV below the lower trip at 2 uA.
+     - serious
+     - Second stage with a pull-up strong while stopped and a tail boost
+       while running; hold opens the phase lines, so the first edge after
+       hold is at full swing. A slope-driven restart was tried and dropped
+       (see the design failures, 1.11).
+     - rows reg_h_min, reg_mc_min_030
+     - Open. The restart takes 600 to 660 ns against 400 ns, and VOUT falls
+       to 1.688 V at ff_hot, VIN 0.40 V, 2 uA. At ss_cold, VIN 0.30 V, the
+       pump does not carry 2 uA, so reg_h_min has no cycle there.
    * - S6
      - The stopped pump and the disabled circuit drain VOUT.
      - serious
-     - Output switch opened by EN low, with its well on the higher side.
-     - row off_iout (own, 20 nA at ff_hot); ring harness in hold
-     - off_iout met: 2.6 nA at ff_hot (200 nA before the well selectors
-       were standard pfets). Back-flow through the held pump is still about
-       1.1 uA at ff_hot, VIN 0.40 V (pending, held_pump_backflow).
+     - Output switch opened by EN low, with its well on the higher side;
+       pump pfets of L 0.8 um whose wells follow the higher of their drains;
+       bank B's clock pfets of L 0.5 um.
+     - row off_iout (own, 20 nA at ff_hot); `make oneoff-backflow`
+     - off_iout met: 4.4 nA at ff_hot. The charge flowing back from VOUT_P
+       through the held pump at ff_hot, VIN 0.40 V is 68 nA in range H and
+       61 nA in range L (budget 100 nA; first cut 0.7 to 0.9 uA).
    * - S7
      - Overstress: stop at 2.11 V, a delay pfet's well 1 V forward.
      - serious
      - hold is a follower of stop at about 1.1 to 1.4 V; no delay device has
-       its well on a node that can fall below its drain.
-     - `make oneoff-r3` at ff_hot VIN 0.40 V and ss_cold VIN 0.25 V
-     - Fails. ff_hot VIN 0.40 V: 2.07 V gate to body on the output switch
-       and its gate inverter while VOUT_P overshoots, 2.04 V on the start
-       stage, pump p-wells 0.58 V forward during transfers, EN-gated devices
-       at 1.982 V from EN's 1.98 V. ss_cold VIN 0.25 V: every pair under
-       1.68 V, pump p-wells 0.60 V forward (pending, device_voltage).
+       its well on a node that can fall below its drain; the output switch
+       gate is charged from VOUT.
+     - `make oneoff-r3` at ff_hot VIN 0.40 V and ss_cold VIN 0.25 V; `make
+       oneoff-abuse`
+     - Open, see section 4.
    * - S8
      - Figures that were not what they said.
      - serious
@@ -272,6 +299,28 @@ the re-enable latch, which are the next piece of work.
        `make oneoff-dcstart` with EN tied high: full swing 126 us after VIN
        has settled at tt; no start within 135 us at ss_cold, where only the
        release kick starts the ring.
+   * - P2
+     - A divider lead cannot cancel the comparator's latency in a burst.
+     - serious
+     - No lead is credited. Overshoot is judged over the whole run from EN
+       rising and on every steady cycle.
+     - rows reg_h_max, reg_l_max, reg_mc_max
+     - Open. At ff_hot, VIN 0.40 V, 2 uA, VOUT rises about 0.8 mV/ns while
+       the ring runs, stop rises at 1.881 V about 105 ns after the crossing,
+       and VOUT peaks at 1.901 V. The worst mismatch sample peaks at 1.918 V.
+   * - P3
+     - A re-enable with VOUT charged runs the pump before the comparator is
+       awake.
+     - serious
+     - A latch in runt_ctrl, powered from VOUT with no static current, set
+       while EN is low with VOUT valid and cleared by the comparator's new
+       ready output, holds the ring. The output switch closes only once
+       VOUT_P has caught up with VOUT.
+     - the project's own row reenable_max; reenable_min (pending)
+     - reenable_max met: 1.876 V tt, 1.853 V ss_cold, 1.893 V ff_hot.
+       reenable_min open: VOUT falls to 1.61 V at tt and 1.55 V at ff_hot,
+       from about 2 pC that the comparator and divider take from VOUT when
+       EN falls and rises (design failures, 4.14).
    * - P4
      - Pfets cannot finish a pull to GND.
      - serious
@@ -280,13 +329,27 @@ the re-enable latch, which are the next piece of work.
      - ring bench residue_mv
      - residue_mv 11.1 (tt), 11.6 (ss_cold) and 11.8 (ff_hot) in the last
        whole run.
+   * - Q1
+     - A frequency clamp does not shrink a packet, so two packets land in
+       the stop path at the strongest point.
+     - serious
+     - No clamp. hold freezes every phase line within one edge, and the
+       ring bench prints packet_mv. Rotated sub-chains were not built.
+     - ring bench packet_mv; reg's after_stop_mv; rows reg_h_max,
+       reg_l_max, reg_mc_max
+     - Open. packet_mv 9.7 mV (tt), 18.9 mV (ss_cold) and 6.9 mV (ff_hot).
+       VOUT rises by up to 30 mV after stop at ff_hot, VIN 0.40 V, against
+       15 mV, so the case of the packets after stop (N3) stays open
+       (stop_freeze in the open list).
    * - Q2
      - A series resistor in D1 breaks the keeper's ratio across corners.
      - serious
      - The clamp is a poly after the keeper node, never in D1.
-     - function at every corner
-     - function met at every corner. The crossings were not run
-       (pending).
+     - function at every corner; `make crossings`
+     - function met at every corner. At the crossings the ring runs at
+       2.64 to 2.76 VIN except at ff 0 C, where the ring run stopped with
+       timestep too small, and at ff_hot, VIN 0.25 V, where it collapses
+       (section 4).
    * - Q3
      - One port cannot both freeze the ring and force the start state.
      - serious
@@ -296,6 +359,14 @@ the re-enable latch, which are the next piece of work.
      - No phase edge in 6 us of hold at tt, ss_cold and ff_hot, and the
        first edge after hold is at full swing. reg at every corner cycles
        cleanly (function met).
+   * - Q4
+     - The re-enable latch could deadlock with VOUT drained below V_VALID.
+     - serious
+     - The latch holds only while VOUT is above the comparator's valid
+       level (1.13 to 1.19 V); below it, the cold-start path.
+     - `make oneoff-reenable` (VOUT at 1.3 and 0.8 V, 0 and 1 uA, tt and
+       ss_cold)
+     - RESULT_Q4
    * - Q5
      - The one-shot re-arms slowly after a short EN pulse.
      - serious
@@ -306,5 +377,63 @@ the re-enable latch, which are the next piece of work.
        to 0.91 us, and the ring is at full swing 0.03 us (tt) and 0.22 to
        0.27 us (ss_cold) after start falls.
 
-The device-voltage one-off and the start from a DC point with EN tied high
-are reported in the rows S7 and P1.
+The start from a DC point with EN tied high is reported in the row P1.
+
+4. Crossings, pins' abuse and device voltages
+=============================================
+
+The short benches were run once at the crossings of the specification's
+ranges with `make crossings`: ss transistors at 70 C (ss_hot), ff at 0 C
+(ff_cold), ss with res/cap low (ss_rclow), ff with res/cap high (ff_rchigh),
+each at VIN 0.30 V, and ff_hot at VIN 0.25 V. The crossings run outside CI;
+the results below are from that run, on the schematic.
+
+==========  ===========  ===============  =================  ===========  ==================
+Crossing    divider_lag  compstart stop   ring fosc, swing   startup t90  reg, 0.30 V, 1 uA
+            (mV)         1 V/us (V)       (MHz, VIN)         (us)         (V)
+==========  ===========  ===============  =================  ===========  ==================
+ss_hot      3.7          1.746 (miss)     2.01, 2.75         14.0         1.731 to 1.830
+ff_cold     2.3          1.833            stopped (1)        8.3          stopped (1)
+ss_rclow    1.6          1.857 (miss)     0.77, 2.64         36.7         two cycles (2)
+ff_rchigh   2.7          1.767            4.07, 2.70         7.6          1.711 to 1.838
+ff_hot 025  -            -                collapses (3)      57.8         no cycle (3)
+==========  ===========  ===============  =================  ===========  ==================
+
+(1) The transient stopped with timestep too small. (2) The pump at ss with
+high-value capacitors and low-value resistors recharged VOUT so slowly that
+only two whole cycles fitted in 100 us, so the bench printed nothing.
+(3) At ff_hot, VIN 0.25 V the ring collapses to about 1.6 VIN after the
+start kick, start-up to 1.62 V takes 57.8 us, and regulation shows no cycle.
+
+The comparator's first stop on the 1 V/us ramp is outside 1.75 to 1.85 V at
+ss_hot and ss_rclow, as it is at ff_hot on the lock's corners
+(comp_startup_trip), and comes from the same stop path. On the 1 mV/us ramp
+every crossing stops at 1.790 to 1.799 V. These cases are listed in the open
+list (crossings) rather than kept as new rows, because the rows they would
+add are already open at the lock's corners.
+
+The pins' abuse was run once at tt with `make oneoff-abuse`, which also
+checks every device against 1.98 V between terminals and 0.3 V forward.
+
+======================================  ================  =======================================
+Case                                    VOUT (V)          Devices
+======================================  ================  =======================================
+RANGE switched both ways in regulation  1.748 to 1.840    every device within its rating
+VIN stepped from 0.25 to 0.40 V         1.766 to 1.889    comparator output pfet 2.49 V once
+VIN at 0.45 V                           up to 1.919       ring D2 pfets and bank B MN1 0.41 V
+                                                          forward
+======================================  ================  =======================================
+
+The device-voltage one-off, `make oneoff-r3`, runs start-up, two holds and
+EN falling with VOUT charged, on the final loop with the re-enable latch.
+At ss_cold, VIN 0.25 V, every pair of terminals stays at or under 1.66 V,
+but the start stage's well is 0.64 V forward, because VOUT never rises there
+to power its clamp. At ff_hot, VIN 0.40 V, the output switch's gate logic
+sees 2.08 V when EN falls with VOUT at 1.87 V, the start stage 2.03 V and
+the comparator's mirror 2.01 V. Every EN-gated device sees EN's own 1.98 V.
+The start stage's well is 0.45 V forward, bank B's MN1 0.37 V and the ring's
+hold gates and weak latch 0.33 V. A first run of this one-off on the final
+loop found 2.92 V on the hold gate of runt_ctrl, from a stack node with no
+wire load, which was fixed (design failures, 4.16). Both corners stay open
+(device_voltage in the open list).
+

@@ -387,6 +387,15 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    at ff_hot and 0.64 V at ss_cold, VIN 0.25 V, where VOUT never rises to
    power the clamp (open, device_voltage).
 
+4.16 Hold gate's stack node below ground
+   The device-voltage one-off on the loop with the re-enable latch found
+   2.92 V between drain and gate of the latch's pfet in the hold gate. The
+   node between the two series pfets of that gate had no wire load, and when
+   EN fell and the latch set, it was left floating and was pushed to
+   -0.35 V, where it stayed. A 2 fF wire estimate on it, like every other
+   internal node of the block, keeps it between 0 and VOUT, and the worst
+   pair of that run fell to 2.08 V (the output switch's gate logic, 4.15).
+
 5. Benches
 ==========
 
