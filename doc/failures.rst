@@ -87,6 +87,18 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    falling to about 0.15 V at each restart sets most of the stop latency,
    and a floor on it is the next candidate.
 
+   The floor was tried next: a copy of M18 fed a fraction of M19's current
+   sets a level just under M18's trip, switched onto node a while the ring
+   runs, with a diode from a to ground while stopped and a limited pull on
+   a once b rises. With a quarter of M19's current the stop path fell to
+   45 to 60 ns, the highest VOUT at ff_hot, 0.40 V, 2 uA to 1.866 V and the
+   lowest rose to 1.736 V, but at ff_hot the floor reached the trip, the
+   comparator drew 13 uA while the ring ran, and stop rose before TAP
+   reached VREF. A seventh of the current gave 1.893 V at 0.40 V with no
+   load and a first stop of 1.868 V on the 1 V/us ramp; a fourteenth gave
+   the latency back (105 to 115 ns). Nine of twenty whole-circuit runs of
+   these variants stopped with timestep too small. None was kept.
+
 1.12 Divider lagging on fast steps
    The divstep bench (VOUT stepped by 150 mV in 10 ns, the comparator as
    load) showed that a step moved the tap by only 0.313 to 0.322 of the step
@@ -285,6 +297,22 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    ss_cold went from 38 to 45 us, and open loop at ss_cold with 2 uA now
    collapses to 0.004 V, where the previous stage sagged to about 1.0 V.
 
+3.3 Pump charge flowing back through the n-well selectors
+   The n-well selectors M12 and M14 of 3.2 had their gates on hi, so both
+   conducted once a drain rose a threshold above hi, and x and y were
+   shorted through the shared n-well. At ss_cold, VIN 0.30 V, with VOUT_P
+   held at 1.85 V, 0.62 pC a cycle flowed back out of the top stage of
+   bank A and 0.95 pC out of bank B's, against 0.84 and 1.28 pC forward,
+   and in open loop a stage's output fell below its own input. M12 and M14
+   now have their gates on the opposite drain (y and x), so the well
+   follows the higher drain each half cycle with no path from x to y. The
+   pump now gives 1.72 uA into 1.85 V at ss_cold (0.40 uA before, harness
+   of the core alone), start-up at ss_cold takes 40.3 us instead of 45.2 us,
+   and the back-flow through a held pump at ff_hot, VIN 0.40 V is 72 nA in
+   range H and 71 nA in range L. The stage-to-stage ripple (0.15 to 0.25 V
+   on each stage input, refilled a sixth of a cycle after the transfer) and
+   the ring's 0.68 to 0.73 MHz at ss_cold now limit the capability.
+
 4. Control block
 ================
 
@@ -396,6 +424,19 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    internal node of the block, keeps it between 0 and VOUT, and the worst
    pair of that run fell to 2.08 V (the output switch's gate logic, 4.15).
 
+4.17 Control below 1 V of VOUT (open)
+   The re-enable one-off with VOUT fallen to 0.8 V and 1 uA of load at
+   ss_cold ends with VOUT at 0. When EN rises with VOUT at 0.77 V, the pump
+   lifts it to 0.89 V, where the comparator's valid detector already
+   reports ready (the compstart bench finds 1.13 to 1.19 V on its ramp)
+   while the comparator's second stage has too little bias to hold its
+   output, so stop rises with TAP at 0.29 V. hold then stays at 0.38 V
+   after stop falls, because its pull-down gate sees only VOUT, and the
+   output switch, whose catch-up detector was armed while EN was low,
+   cannot close below about 1 V. The valid detector, the hold pull-down
+   and the catch-up arming all need to be judged at VOUT under 1 V at
+   ss_cold.
+
 5. Benches
 ==========
 
@@ -477,7 +518,9 @@ the row.
    caps: settled at 1.11 V, where the pump delivers 2.3 uA. Flying caps of
    2.2 pF: still rising 5.0 mV per twenty-cycle window at the end of 200 us,
    so no figure; the ring harness gives 2.09 uA into 1.80 V with these caps,
-   against about 2.3 uA needed. Open.
+   against about 2.3 uA needed. Well selectors gated by the opposite
+   drain (3.3): 1.72 uA into 1.85 V in the core harness, but the open-loop
+   bench still falls (0.38 V and 102 mV lower per window at 200 us). Open.
 
 6.3 startup_t90 (ss_cold)
    First cut: never reached 1.62 V. Rebuilt ring: 50.5 us, then 47.2 us with
@@ -487,20 +530,26 @@ the row.
    First cut: 1.986 V. Rebuilt ring: 1.907 V at 1 uA. Compensated divider
    and the held-pump fix: 1.898 V at 1 uA and 1.904 V with no load (block
    runs). Slope leads and a held boost in the comparator (1.11): 1.918 V.
-   Last whole run: 1.901 V at 2 uA, 1.897 V with no load. Open; the
-   comparator's stop path of about 105 ns at 1 to 2 mV/ns sets it.
+   Last whole run: 1.901 V at 2 uA, 1.897 V with no load. A floor on the
+   comparator's node a (1.11): 1.866 V at 2 uA, dropped because the
+   comparator drew 13 uA while the ring ran. Open; the comparator's stop
+   path of about 105 ns at 1 to 2 mV/ns sets it.
 
 6.5 reg_h_min (ff_hot, VIN 0.30 V, 2 uA)
    First cut: 1.643 V. Rebuilt ring: 1.676 V. Compensated divider and the
    held-pump fix: 1.693 V. Slope-driven restart in the comparator: 1.718 V,
    dropped for the overshoot it caused (1.11). Last whole run: ff_hot
    0.30 V 2 uA stopped with timestep too small, 1.688 V at ff_hot 0.40 V
-   2 uA, and no regulation at ss_cold 0.30 V 2 uA. Open.
+   2 uA, and no regulation at ss_cold 0.30 V 2 uA. The floor on node a
+   with a restart diode (1.11): 1.736 V at ff_hot 0.40 V 2 uA, dropped with
+   it. Open.
 
 6.6 comp_startup_trip (1 V/us ramp)
    First cut: 1.936 V at tt. Rebuilt ring: 1.932 V. Compensated divider:
    1.810 V tt, 1.842 V ss_cold, 1.874 V ff_hot. Comparator with slope leads:
-   1.834 to 1.849 V, dropped (1.11). Last whole run: 1.874 V (ff_hot). Open.
+   1.834 to 1.849 V, dropped (1.11). Last whole run: 1.874 V (ff_hot).
+   Floor on node a: 1.809 V at a quarter of M19's current (dropped, 13 uA
+   at ff_hot) and 1.868 V at a seventh. Open.
 
 6.7 reenable_min (VIN 0.40 V, no load)
    First cut and rebuilt ring: VOUT fell to 0.79 V (tt) and 1.44 V (ff_hot)
