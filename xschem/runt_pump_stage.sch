@@ -172,7 +172,7 @@ C {lab_pin.sym} 940 100 0 1 {name=l69 lab=nw}
 C {lab_pin.sym} 940 130 0 1 {name=l70 lab=hi}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 100 0 0 {name=M12 L=0.8 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 70 0 1 {name=l71 lab=nw}
-C {lab_pin.sym} 1020 100 0 0 {name=l72 lab=y}
+C {lab_pin.sym} 1020 100 0 0 {name=l72 lab=hi}
 C {lab_pin.sym} 1060 100 0 1 {name=l73 lab=nw}
 C {lab_pin.sym} 1060 130 0 1 {name=l74 lab=x}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 100 0 0 {name=M13 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1200 100 0 1 {name=l77 lab=nw}
 C {lab_pin.sym} 1200 130 0 1 {name=l78 lab=nws}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 100 0 0 {name=M14 L=0.8 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 1 {name=l79 lab=nw}
-C {lab_pin.sym} 1280 100 0 0 {name=l80 lab=x}
+C {lab_pin.sym} 1280 100 0 0 {name=l80 lab=hi}
 C {lab_pin.sym} 1320 100 0 1 {name=l81 lab=nw}
 C {lab_pin.sym} 1320 130 0 1 {name=l82 lab=y}
 T {M3, M4 share one n-well, held at the highest of hi, x and y.
@@ -191,13 +191,11 @@ transfers (ff_hot, VIN 0.40 V). Split wells, one a device,
 still lagged by 0.42 V (tt, VIN 0.45 V), because each well
 is coupled to the opposite drain through its device's gate.
 In the shared well the two gates pull in opposite ways.
-M12, M14 are gated by the opposite drain, so the well follows
-the high drain every half cycle. Gated by hi, both turned on
-once a drain ran a threshold above hi and shorted x to y
-through the well: under load at ss_cold the stage output
-sank below its input and the chain latched dead.
 M12, M14 at L 0.8 um: held, they sit at VGS 0 across the
 stage as M3 does. W 3 um: at W 1 um the well lagged by
 0.32 V. L 0.5 um raised the held back-flow to 114 nA.
 M11, M13 in series tie the well to hi only while x and y are
-both low, and see no voltage when held, so L 0.35 um.} 860 160 0 0 0.2 0.2 {}
+both low, and see no voltage when held, so L 0.35 um.
+At a slow start the well sits near the peaks of x and y, up to
+0.7 V above hi, and the body effect slows the pfets: startup
+t90 at ss_cold went from 38 us to 51 us.} 860 160 0 0 0.2 0.2 {}
