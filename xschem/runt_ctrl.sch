@@ -517,6 +517,3 @@ C {lab_pin.sym} 3140 -470 0 0 {name=l249 lab=gnd}
 C {capa.sym} 3240 -500 0 0 {name=CW17 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 3240 -530 0 0 {name=l268 lab=hd}
 C {lab_pin.sym} 3240 -470 0 0 {name=l269 lab=gnd}
-C {capa.sym} 3340 -500 0 0 {name=CW18 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 3340 -530 0 0 {name=l296 lab=hbx}
-C {lab_pin.sym} 3340 -470 0 0 {name=l297 lab=gnd}
