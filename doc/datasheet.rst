@@ -21,11 +21,11 @@ C_IN (20 pF) are on chip.
 
 Every figure here comes from transistor-level simulation of the schematics,
 with junction areas, MIM bottom plates and wire loads estimated (except on
-the ring rails, section 9). No block is
-drawn and no model is built, so no figure is extracted or from a model. The
-figures of section 5 come from the `.ci/run` of a clean clone that closed
-this work (`signoff run signoff/runt.toml` over tt, ss_cold and ff_hot), and
-those of section 6 from the one-off runs named there.
+the ring rails, section 9). No block is drawn and no model is built, so no
+figure is extracted or from a model. The figures of sections 5 to 7 come
+from the `.ci/run` of a clean clone of the commit that closed this work
+(`signoff run signoff/runt.toml` over tt, ss_cold and ff_hot, the CI run),
+and the others from the one-off runs named beside them.
 
 2. Pins
 =======
@@ -70,7 +70,14 @@ down to hold (about 1.1 to 1.4 V) by a source follower from VOUT. hold opens
 a pass pair in every phase line, so the ring freezes where it is with its
 bootstrap capacitors charged, and it restarts at full swing when hold falls.
 When EN falls, S_A, S_B and the output switch open and the comparator and
-divider turn off.
+divider turn off. A latch powered from VOUT, with no static current, is set
+while EN is low and holds the ring after EN rises again, until the
+comparator's ready output shows that it is biased, so that a charged VOUT is
+never pumped blind. The output switch then closes only once a small
+detector finds VOUT_P at VOUT or above, so the pump's flying capacitors do
+not discharge VOUT. If VOUT has fallen below the comparator's valid level
+(1.13 to 1.19 V), ready is cleared and the circuit takes the cold-start
+path.
 
 4. Blocks
 =========
@@ -83,10 +90,10 @@ Cell               MOSFETs    MIM (pF)  Role
 =================  =========  ========  =====================================
 runt_btro_cell     60         116.0     ring delay cell, start and hold
 runt_bankb_cell    20         115.2     bank B bootstrap pairs and drivers
-runt_pump_stage    6          6.4       cross-coupled stage, DNW selector
-runt_comp          44         0.05      comparator, start-up, supply mask
-runt_div           1          4.2       1/3 divider with speed-up caps
-runt_ctrl          28         1.6       switches, start one-shot, hold
+runt_pump_stage    14         6.4       cross-coupled stage, well selectors
+runt_comp          46         0.05      comparator, start-up, valid, ready
+runt_div           1          4.3       1/3 divider, compensated
+runt_ctrl          63         1.6       switches, start, hold, re-enable
 runt_core          -          731.7     3 ring, 3 bank B, 6 pump stages
 =================  =========  ========  =====================================
 
@@ -100,48 +107,50 @@ the schematic. "Met" means met at every corner and condition of the row.
 ==================  ===================  ===================================  ========
 Row                 Limit                Worst figure                         Status
 ==================  ===================  ===================================  ========
-function_tt         1.75 to 1.85 V       1.793 V                              met
-function            1.75 to 1.85 V       1.776 V (ff_hot)                     met
-open_loop_vout      >= 1.85 V            2.130 V ff_hot; ss_cold not settled  open
-pce_range_l         >= 15 %              16.7 % tt; no figure ss_cold, ff_hot open
-startup_t90         <= 60 us             32.2 us (ss_cold)                    met
-reg_h_min           >= 1.70 V            1.676 V (ff_hot 0.30 V, 2 uA)        open
-reg_h_max           <= 1.90 V            1.907 V (ff_hot 0.40 V, 1 uA)        open
-reg_h25_min/max     1.70 to 1.90 V       regulates at tt, no load, only       open
-reg_l_min           >= 1.70 V            1.672 V (tt 0.30 V, 0.5 uA)          open
-reg_l_max           <= 1.90 V            1.866 V; 0.25 V does not regulate    open
-reg_mc_max          <= 1.90 V            1.920 V (worst of ten samples)       open
-reg_mc_min_030      >= 1.70 V            1.708 V, one sample stopped          open
+function_tt         1.75 to 1.85 V       1.791 V                              met
+function            1.75 to 1.85 V       1.783 V (ss_cold)                    met
+open_loop_vout      >= 1.85 V            0.004 V ss_cold; 2.154 V ff_hot      open
+pce_range_l         >= 15 %              9.7 % ff_hot; none at ss_cold        open
+startup_t90         <= 60 us             45.2 us (ss_cold)                    met
+reg_h_min           >= 1.70 V            1.688 V (ff_hot 0.40 V, 2 uA)        open
+reg_h_max           <= 1.90 V            1.901 V (ff_hot 0.40 V, 2 uA)        open
+reg_h25_min/max     1.70 to 1.90 V       regulates at tt, up to 0.5 uA, only  open
+reg_l_min           >= 1.70 V            1.720 V; 0.25 V does not regulate    open
+reg_l_max           <= 1.90 V            1.863 V; 0.25 V does not regulate    open
+reg_mc_max          <= 1.90 V            1.918 V (worst of ten samples)       open
+reg_mc_min_030      >= 1.70 V            eight samples, two stopped           open
 reg_mc_min_025      >= 1.70 V            no regulation at 0.25 V, 1 uA        open
 off_iin             <= 50 nA             0.29 nA (ff_hot, 0.40 V)             met
-idle_pin            <= 8 uW              2.30 uW (range L)                    met
-comp_startup        <= 1.50 V            1.353 V (ss_cold)                    met
-comp_startup_trip   1.75 to 1.85 V       1.932 V (tt, 1 V/us)                 open
+idle_pin            <= 8 uW              2.07 uW (range L)                    met
+comp_startup        <= 1.50 V            1.338 V (ss_cold)                    met
+comp_startup_trip   1.75 to 1.85 V       1.874 V (ff_hot, 1 V/us)             open
 model_vout          <= 5 %               model not built                      open
-en_current          <= 10 nA             1.0 nA (ff_hot)                      met
-off_iout            <= 20 nA             2.6 nA (ff_hot)                      met
-reenable_max        <= 1.90 V            1.899 V (tt, ff_hot), 1 mV margin   met
+en_current          <= 10 nA             0.98 nA (ff_hot)                     met
+off_iout            <= 20 nA             4.4 nA (ff_hot)                      met
+reenable_max        <= 1.90 V            1.893 V (ff_hot)                     met
+divider_lag         <= 5 mV              3.34 mV (ss_cold)                    met
 ==================  ===================  ===================================  ========
 
-en_current, off_iout and reenable_max are the project's own rows. The
+en_current, off_iout, reenable_max and divider_lag are the project's own rows. The
 reported rows, which gate nothing, are given below.
 
 =================  ==========================================================
 Row                Figure
 =================  ==========================================================
-pce_range_h        33.2 % at tt, VIN 0.30 V, 2 uA
+pce_range_h        32.3 % at tt, VIN 0.30 V, 2 uA
 low_vin_start      the ring does not start at VIN 0.20 V (VOUT under 10 mV)
-reverse_charge     3.26 pC per ring cycle at tt, 2.77 at ss_cold, 7.56 at
-                   ff_hot: the channel charge of the 24 precharge switches
-                   that flows against the boost, split by the sign of each
-                   switch's drain-source voltage (measured, non-binding)
+reverse_charge     2.42 pC per ring cycle at ss_cold and 4.72 at ff_hot (the tt
+                   ring run stopped): the channel charge of the 24 precharge
+                   switches that flows against the boost, split by the sign
+                   of each switch's drain-source voltage (measured,
+                   non-binding)
 core_area          not drawn yet
 output_noise       an estimate from .noise with the ring held and VOUT
                    biased from the bench through 100 kohm (ngspice has no
-                   periodic noise analysis): 857 uV rms at tt, 37 uV at
-                   ss_cold, 75 uV at ff_hot; its operating point converged
-                   only through ngspice's transient fallback, so the tt
-                   figure is not trusted
+                   periodic noise analysis): 832 uV rms at tt, 37 uV at
+                   ss_cold, 674 uV at ff_hot; its operating point converged
+                   only through ngspice's transient fallback, so the figures
+                   are not trusted
 =================  ==========================================================
 
 6. Ring
@@ -156,24 +165,33 @@ packet_mv the largest step of VOUT on one edge.
 =========  ========  =========  ==========  =========
 Corner     fosc MHz  swing_vin  residue mV  packet mV
 =========  ========  =========  ==========  =========
-tt         2.56      2.77       11.1        9.7
-ss_cold    0.84      2.72       11.6        18.9
-ff_hot     4.63      2.63       11.8        6.9
+tt         stopped   -          -           -
+ss_cold    0.74      2.68       15.3        19.4
+ff_hot     4.53      2.67       10.8        5.8
 =========  ========  =========  ==========  =========
 
+The tt ring run stopped with timestep too small at 23 us, so it printed no
+figure.
+
 From all nodes at 0 and with no mismatch (`make oneoff-r2`), the ring is at
-2.4 VIN or more 0.07, 0.78 and 0.09 cycles after start falls at tt, ss_cold
-and ff_hot. The figure below shows cell 1 in those runs.
+2.4 VIN or more 0.07 cycles after start falls at tt and 0.76 cycles at
+ss_cold, and runs at 2.71 and 2.70 VIN. The ff_hot run stopped with timestep
+too small at EN. These runs, like those of `make oneoff-enpulse` and `make
+oneoff-dcstart` below, were made with the hold gate's wire load of the
+design failures (4.16), which this release does not have. The figure below
+shows cell 1 in the runs of an earlier netlist (the plots of the last
+release), at all three corners.
 
 .. image:: fig_ring.png
 
 With EN low for 0.2, 2 or 20 us during start-up (`make oneoff-enpulse`),
-every rise asserts start again for 0.26 to 0.91 us and the ring is at full
-swing 0.03 us (tt) and 0.22 to 0.27 us (ss_cold) after it falls. With EN
-tied high before VIN appears (`make oneoff-dcstart`), the ring reaches full
-swing 126 us after VIN has settled at tt and does not start within 135 us at
-ss_cold. At ff_hot and VIN 0.25 V the ring collapses to about 1.5 VIN after
-the start kick, so VIN 0.25 V does not regulate there.
+every rise asserts start again for 0.38 to 0.91 us and the ring is at full
+swing 0.04 to 0.07 us (tt) and 0.24 to 0.64 us (ss_cold) after it falls.
+With EN tied high before VIN appears (`make oneoff-dcstart`), the ring
+reaches full swing 124 us after VIN has settled at tt and does not start
+within the run at ss_cold. At ff_hot and VIN 0.25 V the ring collapses to
+about 1.6 VIN after the start kick, so VIN 0.25 V does not regulate there
+(`make crossings`).
 
 7. Regulation
 =============
@@ -184,33 +202,50 @@ VOUT at 1.70 V, so every corner regulates within its 100 us.
 
 .. image:: fig_regulation.png
 
-About 1.1 uA flows back from VOUT through the held pump at ff_hot, VIN
-0.40 V (ring harness, VOUT held at 1.80 V, run while designing), against a
-budget of 100 nA. When EN rises again after 20 us low, the output switch
-joins VOUT to a pump output that has discharged, and VOUT falls to 0.79 V at
-tt.
+The charge that flows back from VOUT_P through the held pump at ff_hot, VIN
+0.40 V is 68 nA in range H and 61 nA in range L (`make oneoff-backflow`),
+and with EN low a held VOUT loses 4.4 nA at ff_hot (off bench). When EN rises
+again after 20 us low with VOUT charged, VOUT peaks at 1.876 V (tt), 1.853 V (ss_cold) and 1.893 V (ff_hot) (reenable
+bench), and falls to 1.592, 1.632 and 1.550 V before the comparator and the pump take over.
+With VOUT fallen to 1.3 V, or to 0.8 V with no load, the circuit restarts
+and regulates at 1.74 to 1.84 V (`make oneoff-reenable`, tt and ss_cold,
+with the hold gate's wire load).
+With VOUT at 0.8 V and 1 uA of load it does not recover at ss_cold (section
+9).
 
 8. Device voltages and test conditions
 ======================================
 
-`make oneoff-r3` runs start-up, two holds and EN low. At ss_cold, VIN
-0.25 V, no two terminals exceed 1.68 V, but the pump p-wells reach 0.60 V
-forward during transfers. At ff_hot, VIN 0.40 V, the output switch and its
-gate inverter see 2.07 V gate to body while VOUT_P overshoots, the start
-stage 2.04 V, and the pump p-wells 0.58 V forward. Both are open.
+`make oneoff-r3` runs start-up, two holds and EN falling with VOUT charged,
+and checks every device against 1.98 V between any two terminals and 0.3 V
+of forward well or junction bias. At ss_cold, VIN 0.25 V, no pair exceeds
+1.66 V, but the start stage's well is 0.64 V forward, because VOUT never
+rises there to power its clamp. At ff_hot, VIN 0.40 V, a floating stack
+node in the hold gate puts 2.92 V across one pfet when EN falls, the output
+switch's gate logic sees 2.10 V with VOUT at 1.87 V, the start stage
+2.03 V and the comparator's mirror 2.04 V, and every EN-gated device sees
+EN's own 1.98 V. The start stage's well is 0.45 V forward there, bank B's
+MN1 0.37 V and the ring's hold gates 0.32 V. In `make oneoff-abuse` at tt (the
+same netlist), the VIN step puts 2.49 V once on the comparator's output pfet, and VIN at
+0.45 V gives 0.41 V forward on the ring's D2 pfets and bank B's MN1. These
+are open (device_voltage).
 
-Open loop (VREF 1.0 V) is a test condition only. It puts up to 2.34 V on
+Open loop (VREF 1.0 V) is a test condition only. It puts up to 2.27 V on
 VOUT at tt with 2 uA, and more with less load, on blocks rated for 1.98 V
 between terminals.
 
 9. Open items
 =============
 
-The open list is `signoff/pending`. In short: the comparator's latency and
-lower trip set the regulation extremes and the mismatch maximum; the pump
-delivers too little at ss_cold for open loop at 2 uA and for range L at
-0.5 uA; VIN 0.25 V does not regulate with load; the re-enable latch, the
-model, the drawn core and the planted faults are not built; the crossings
-have not been run. The ring rails and phase-line nodes carry no wire
-estimate yet, because adding them moved a stalled transient onto the
-function runs.
+The open list is `signoff/pending`. In short: the comparator's stop path
+and restart set the regulation extremes at ff_hot, VIN 0.40 V, the mismatch
+maximum and the first stop on a fast ramp; at ss_cold the pump delivers
+too little for open loop at 2 uA and for range L, partly because its n-well
+selectors conduct backwards (a fix waits on a simulator stall);
+VIN 0.25 V does not regulate with load; VOUT falls to 1.55 V at a re-enable
+with VOUT charged; the VOUT-powered control does not recover from 0.8 V
+with 1 uA at ss_cold; the rise after stop is over 15 mV; some devices
+exceed their rating (section 8); the ring rails and phase-line nodes carry
+no wire estimate yet, because adding them moved a stalled transient onto
+the function runs; and the model, the drawn core and the planted faults are
+not built.

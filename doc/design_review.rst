@@ -100,8 +100,9 @@ The findings and their state are listed below.
      - compstart from zero bias with two passes, through the real divider
        and with TAP forced, at 1 V/us and 1 mV/us.
      - rows comp_startup, comp_startup_trip
-     - comp_startup met (worst 1.367 V at ss_cold). comp_startup_trip missed
-       on the 1 V/us ramp (1.936 V at tt) from the comparator latency; the
+     - comp_startup met (worst 1.338 V at ss_cold). comp_startup_trip missed
+       on the 1 V/us ramp (1.874 V at ff_hot, first cut 1.936 V at tt) from the
+       comparator latency; the
        1 mV/us ramp gives 1.792 to 1.799 V and no early stop.
    * - m1
      - Open loop puts about 2.7 V on the VOUT-powered blocks.
@@ -200,10 +201,11 @@ and reg_h25_min, which stay open (section 9 of the datasheet).
        no forward well bias, a 19 kohm poly after the keeper node.
      - ring bench (swing_vin, residue_mv) at every corner; openloop;
        function; startup_t90
-     - Ring bench, last whole run: swing_vin 2.77 (tt), 2.72 (ss_cold) and
-       2.63 (ff_hot) at 2.56, 0.84 and 4.63 MHz, residue 11 to 12 mV.
-       function met at every corner (worst 1.776 V, ff_hot). Open loop at
-       2 uA: 2.337 V tt, 2.130 V ff_hot, ss_cold not settled (pending).
+     - Ring bench, last whole run: swing_vin 2.68 (ss_cold) and 2.67
+       (ff_hot) at 0.74 and 4.53 MHz, residue 11 to 15 mV; the tt run
+       stopped with timestep too small.
+       function met at every corner (worst 1.783 V, ss_cold). Open loop
+       at 2 uA: 2.272 V tt, 2.154 V ff_hot, 0.004 V ss_cold (pending).
    * - S2
      - The replica drivers had bootstrap capacitors of their own.
      - serious
@@ -217,9 +219,9 @@ and reg_h25_min, which stay open (section 9 of the datasheet).
      - EN and RANGE drive gates only; the start one-shot charges once from
        EN; hold comes from VOUT; pin_uw and pce_pct count every pin.
      - row en_current (own, 10 nA); reg's pin_uw
-     - en_current met: 1.0 nA worst (ff_hot), after a 370 kohm gate line
+     - en_current met: 0.98 nA worst (ff_hot), after a 370 kohm gate line
        into S_A and S_B took it from 14 nA. idle_pin counts every pin:
-       2.30 uW (range L, tt).
+       2.07 uW (range L, tt).
    * - S4
      - The divider lagged (capacitive ratio 0.284 against 1/3), so TAP
        trailed VOUT by up to 103 mV after start-up.
@@ -251,9 +253,9 @@ and reg_h25_min, which stay open (section 9 of the datasheet).
        pump pfets of L 0.8 um whose wells follow the higher of their drains;
        bank B's clock pfets of L 0.5 um.
      - row off_iout (own, 20 nA at ff_hot); `make oneoff-backflow`
-     - off_iout met: 4.4 nA at ff_hot. The charge flowing back from VOUT_P
-       through the held pump at ff_hot, VIN 0.40 V is 68 nA in range H and
-       61 nA in range L (budget 100 nA; first cut 0.7 to 0.9 uA).
+     - off_iout met: 4.4 nA at ff_hot. The charge flowing back from
+       VOUT_P through the held pump at ff_hot, VIN 0.40 V is 68 nA in range
+       H and 61 nA in range L (budget 100 nA; first cut 0.7 to 0.9 uA).
    * - S7
      - Overstress: stop at 2.11 V, a delay pfet's well 1 V forward.
      - serious
@@ -294,11 +296,13 @@ and reg_h25_min, which stay open (section 9 of the datasheet).
        plates.
      - `make oneoff-r2` at every corner; startup_t90
      - `make oneoff-r2` from all nodes at 0 with no mismatch: |P3+ - P3-|
-       reaches 2.4 VIN 0.07 (tt), 0.78 (ss_cold) and 0.09 (ff_hot) ring
-       cycles after start falls, and runs at 2.65, 2.69 and 2.43 VIN.
-       `make oneoff-dcstart` with EN tied high: full swing 126 us after VIN
-       has settled at tt; no start within 135 us at ss_cold, where only the
-       release kick starts the ring.
+       reaches 2.4 VIN 0.07 (tt) and 0.76 (ss_cold) ring cycles after start
+       falls, and runs at 2.71 and 2.70 VIN; the ff_hot run stopped with
+       timestep too small at EN (open). `make oneoff-dcstart` with EN tied
+       high: full swing 124 us after VIN has settled at tt; no start within
+       the run at ss_cold, where only the release kick starts the ring.
+       Both were run with the hold gate's wire load (design failures,
+       4.16).
    * - P2
      - A divider lead cannot cancel the comparator's latency in a burst.
      - serious
@@ -318,7 +322,7 @@ and reg_h25_min, which stay open (section 9 of the datasheet).
        VOUT_P has caught up with VOUT.
      - the project's own row reenable_max; reenable_min (pending)
      - reenable_max met: 1.876 V tt, 1.853 V ss_cold, 1.893 V ff_hot.
-       reenable_min open: VOUT falls to 1.61 V at tt and 1.55 V at ff_hot,
+       reenable_min open: VOUT falls to 1.59 V at tt and 1.55 V at ff_hot,
        from about 2 pC that the comparator and divider take from VOUT when
        EN falls and rises (design failures, 4.14).
    * - P4
@@ -337,7 +341,8 @@ and reg_h25_min, which stay open (section 9 of the datasheet).
        ring bench prints packet_mv. Rotated sub-chains were not built.
      - ring bench packet_mv; reg's after_stop_mv; rows reg_h_max,
        reg_l_max, reg_mc_max
-     - Open. packet_mv 9.7 mV (tt), 18.9 mV (ss_cold) and 6.9 mV (ff_hot).
+     - Open. packet_mv 19.4 mV (ss_cold) and 5.8 mV (ff_hot); the tt ring run
+       stopped.
        VOUT rises by up to 30 mV after stop at ff_hot, VIN 0.40 V, against
        15 mV, so the case of the packets after stop (N3) stays open
        (stop_freeze in the open list).
@@ -347,7 +352,7 @@ and reg_h25_min, which stay open (section 9 of the datasheet).
      - The clamp is a poly after the keeper node, never in D1.
      - function at every corner; `make crossings`
      - function met at every corner. At the crossings the ring runs at
-       2.64 to 2.76 VIN except at ff 0 C, where the ring run stopped with
+       2.64 to 2.75 VIN except at ff 0 C, where the ring run stopped with
        timestep too small, and at ff_hot, VIN 0.25 V, where it collapses
        (section 4).
    * - Q3
@@ -365,17 +370,25 @@ and reg_h25_min, which stay open (section 9 of the datasheet).
      - The latch holds only while VOUT is above the comparator's valid
        level (1.13 to 1.19 V); below it, the cold-start path.
      - `make oneoff-reenable` (VOUT at 1.3 and 0.8 V, 0 and 1 uA, tt and
-       ss_cold)
-     - RESULT_Q4
+       ss_cold), run with the hold gate's wire load (design failures,
+       4.16)
+     - Open. From 1.3 V, with and without 1 uA, and from 0.8 V with no
+       load, the circuit restarts and regulates at 1.74 to 1.84 V at tt
+       and ss_cold. From 0.8 V with 1 uA, VOUT ends at 0 at ss_cold: the
+       comparator reports ready at 0.89 V with its second stage unbiased,
+       stop rises, and hold and the output switch do not recover below
+       1 V (design failures, 4.17; reenable_fallen in the open list). That
+       case at tt stopped with timestep too small.
    * - Q5
      - The one-shot re-arms slowly after a short EN pulse.
      - serious
      - A diode from the delay node into EN, and three stages for a sharp
        start edge.
      - `make oneoff-enpulse` (0.2, 2 and 20 us low, tt and ss_cold)
-     - Each rise after 0.2, 2 and 20 us low asserts start again, for 0.26
-       to 0.91 us, and the ring is at full swing 0.03 us (tt) and 0.22 to
-       0.27 us (ss_cold) after start falls.
+     - Each rise after 0.2, 2 and 20 us low asserts start again, for 0.38
+       to 0.91 us, and the ring is at full swing 0.04 to 0.07 us (tt) and
+       0.24 to 0.64 us (ss_cold) after start falls (run with the hold
+       gate's wire load, design failures 4.16).
 
 The start from a DC point with EN tied high is reported in the row P1.
 
@@ -386,7 +399,8 @@ The short benches were run once at the crossings of the specification's
 ranges with `make crossings`: ss transistors at 70 C (ss_hot), ff at 0 C
 (ff_cold), ss with res/cap low (ss_rclow), ff with res/cap high (ff_rchigh),
 each at VIN 0.30 V, and ff_hot at VIN 0.25 V. The crossings run outside CI;
-the results below are from that run, on the schematic.
+the results below are from that run on the schematic, with the netlist
+of this release.
 
 ==========  ===========  ===============  =================  ===========  ==================
 Crossing    divider_lag  compstart stop   ring fosc, swing   startup t90  reg, 0.30 V, 1 uA
@@ -399,11 +413,12 @@ ff_rchigh   2.7          1.767            4.07, 2.70         7.6          1.711 
 ff_hot 025  -            -                collapses (3)      57.8         no cycle (3)
 ==========  ===========  ===============  =================  ===========  ==================
 
-(1) The transient stopped with timestep too small. (2) The pump at ss with
-high-value capacitors and low-value resistors recharged VOUT so slowly that
-only two whole cycles fitted in 100 us, so the bench printed nothing.
-(3) At ff_hot, VIN 0.25 V the ring collapses to about 1.6 VIN after the
-start kick, start-up to 1.62 V takes 57.8 us, and regulation shows no cycle.
+(1) The transient stopped with timestep too small. (2) At ss with
+high-value capacitors and low-value resistors the pump recharged VOUT so
+slowly that only two whole cycles fitted in 100 us, so the bench printed
+nothing. (3) At ff_hot, VIN 0.25 V the ring collapses to about 1.6 VIN
+after the start kick, start-up to 1.62 V takes 57.8 us against 60 us, and
+regulation shows no cycle.
 
 The comparator's first stop on the 1 V/us ramp is outside 1.75 to 1.85 V at
 ss_hot and ss_rclow, as it is at ff_hot on the lock's corners
@@ -413,27 +428,30 @@ list (crossings) rather than kept as new rows, because the rows they would
 add are already open at the lock's corners.
 
 The pins' abuse was run once at tt with `make oneoff-abuse`, which also
-checks every device against 1.98 V between terminals and 0.3 V forward.
+checks every device against 1.98 V between terminals and 0.3 V forward,
+with the netlist of this release. VOUT must stay within 1.70 to 1.90 V.
 
 ======================================  ================  =======================================
 Case                                    VOUT (V)          Devices
 ======================================  ================  =======================================
 RANGE switched both ways in regulation  1.748 to 1.840    every device within its rating
 VIN stepped from 0.25 to 0.40 V         1.766 to 1.889    comparator output pfet 2.49 V once
+                                                          (miss)
 VIN at 0.45 V                           up to 1.919       ring D2 pfets and bank B MN1 0.41 V
-                                                          forward
+                                        (miss)            forward (miss)
 ======================================  ================  =======================================
 
 The device-voltage one-off, `make oneoff-r3`, runs start-up, two holds and
 EN falling with VOUT charged, on the final loop with the re-enable latch.
 At ss_cold, VIN 0.25 V, every pair of terminals stays at or under 1.66 V,
 but the start stage's well is 0.64 V forward, because VOUT never rises there
-to power its clamp. At ff_hot, VIN 0.40 V, the output switch's gate logic
-sees 2.08 V when EN falls with VOUT at 1.87 V, the start stage 2.03 V and
-the comparator's mirror 2.01 V. Every EN-gated device sees EN's own 1.98 V.
-The start stage's well is 0.45 V forward, bank B's MN1 0.37 V and the ring's
-hold gates and weak latch 0.33 V. A first run of this one-off on the final
-loop found 2.92 V on the hold gate of runt_ctrl, from a stack node with no
-wire load, which was fixed (design failures, 4.16). Both corners stay open
-(device_voltage in the open list).
+to power its clamp. At ff_hot, VIN 0.40 V, the hold gate of runt_ctrl sees
+2.92 V, because a stack node with no wire load floats to -0.35 V when EN
+falls (design failures, 4.16), the output switch's gate logic 2.10 V when
+EN falls with VOUT at 1.87 V, the start stage 2.03 V and the comparator's
+mirror 2.04 V. Every EN-gated device sees EN's own 1.98 V. The start
+stage's well is 0.45 V forward, bank B's MN1 0.37 V and the ring's hold
+gates and weak latch 0.32 V. The pump stages stay within 0.3 V at both
+corners. Both corners stay open (device_voltage in the
+open list).
 

@@ -297,21 +297,21 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    ss_cold went from 38 to 45 us, and open loop at ss_cold with 2 uA now
    collapses to 0.004 V, where the previous stage sagged to about 1.0 V.
 
-3.3 Pump charge flowing back through the n-well selectors
-   The n-well selectors M12 and M14 of 3.2 had their gates on hi, so both
-   conducted once a drain rose a threshold above hi, and x and y were
-   shorted through the shared n-well. At ss_cold, VIN 0.30 V, with VOUT_P
-   held at 1.85 V, 0.62 pC a cycle flowed back out of the top stage of
-   bank A and 0.95 pC out of bank B's, against 0.84 and 1.28 pC forward,
-   and in open loop a stage's output fell below its own input. M12 and M14
-   now have their gates on the opposite drain (y and x), so the well
-   follows the higher drain each half cycle with no path from x to y. The
-   pump now gives 1.72 uA into 1.85 V at ss_cold (0.40 uA before, harness
-   of the core alone), start-up at ss_cold takes 40.3 us instead of 45.2 us,
-   and the back-flow through a held pump at ff_hot, VIN 0.40 V is 72 nA in
-   range H and 71 nA in range L. The stage-to-stage ripple (0.15 to 0.25 V
-   on each stage input, refilled a sixth of a cycle after the transfer) and
-   the ring's 0.68 to 0.73 MHz at ss_cold now limit the capability.
+3.3 Pump charge flowing back through the n-well selectors (open)
+   The n-well selectors M12 and M14 of 3.2 have their gates on hi, so both
+   conduct once a drain rises a threshold above hi, and x and y are shorted
+   through the shared n-well. At ss_cold, VIN 0.30 V, with VOUT_P held at
+   1.85 V, 0.62 pC a cycle flowed back out of the top stage of bank A and
+   0.95 pC out of bank B's, against 0.84 and 1.28 pC forward, and in open
+   loop a stage's output fell below its own input. With M12 and M14 gated by
+   the opposite drain (y and x), the well follows the higher drain each half
+   cycle with no path from x to y: the core alone gave 1.72 uA into 1.85 V
+   at ss_cold instead of 0.40 uA, start-up at ss_cold took 40.3 us instead
+   of 45.2 us, and the back-flow through a held pump at ff_hot, VIN 0.40 V
+   was 72 nA in range H and 71 nA in range L. Its whole sign-off run stopped
+   on the function row at ff_hot (VIN 0.30 V, 1 uA) with timestep too small
+   at EN (5.9), so the change was taken back out and waits for that stall
+   to be cured.
 
 4. Control block
 ================
@@ -415,14 +415,16 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    at ff_hot and 0.64 V at ss_cold, VIN 0.25 V, where VOUT never rises to
    power the clamp (open, device_voltage).
 
-4.16 Hold gate's stack node below ground
+4.16 Hold gate's stack node below ground (open)
    The device-voltage one-off on the loop with the re-enable latch found
    2.92 V between drain and gate of the latch's pfet in the hold gate. The
-   node between the two series pfets of that gate had no wire load, and when
-   EN fell and the latch set, it was left floating and was pushed to
-   -0.35 V, where it stayed. A 2 fF wire estimate on it, like every other
-   internal node of the block, keeps it between 0 and VOUT, and the worst
-   pair of that run fell to 2.08 V (the output switch's gate logic, 4.15).
+   node between the two series pfets of that gate has no wire load, and
+   when EN falls and the latch sets, it is left floating and pushed to
+   -0.35 V, where it stays. A 2 fF wire estimate on it, like every other
+   internal node of the block, kept it between 0 and VOUT and brought the
+   worst pair of that one-off to 2.08 V, but the whole sign-off run with it
+   stopped on the function row at ss_cold with timestep too small (5.9),
+   so it was taken back out.
 
 4.17 Control below 1 V of VOUT (open)
    The re-enable one-off with VOUT fallen to 0.8 V and 1 uA of load at
@@ -499,6 +501,12 @@ block, which the ring of section 2.11 and the control block of 4.6 replaced.
    of 100 pA and 0.1 fC. Four runs that had stopped then finished, with
    figures within 7 mV of those that had finished before. The tolerance
    limits the nA figures (off_iin, off_iout, ien_na) to about 0.1 nA.
+   The stops at EN point at the start one-shot's discharge diode MD1, a
+   diode-connected lvt nfet from the delay node into EN, which sits at zero
+   bias while EN is high: with MD1 left out, one such run finished, and
+   with a regular nfet in its place it stopped elsewhere. A p+/n-well diode
+   in its place drew about 320 nA from EN in regulation and was dropped.
+   Open.
 
 6. Attempts on rows
 ===================
@@ -520,7 +528,8 @@ the row.
    so no figure; the ring harness gives 2.09 uA into 1.80 V with these caps,
    against about 2.3 uA needed. Well selectors gated by the opposite
    drain (3.3): 1.72 uA into 1.85 V in the core harness, but the open-loop
-   bench still falls (0.38 V and 102 mV lower per window at 200 us). Open.
+   bench still falls (0.38 V and 102 mV lower per window at 200 us), and
+   the change was taken back out (3.3). Open.
 
 6.3 startup_t90 (ss_cold)
    First cut: never reached 1.62 V. Rebuilt ring: 50.5 us, then 47.2 us with

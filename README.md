@@ -52,41 +52,51 @@ The pins of runt_top are listed below, all referred to GND, which is also the su
 
 ## 3. Results
 
-The figures below come from the schematic (no block is drawn and no model is built yet), from
-one whole `signoff run signoff/runt.toml` over the corners tt, ss_cold and ff_hot (the `.ci/run`
-of a clean clone that closed this work), and the ring figures from the ring bench of that run. The datasheet, `doc/datasheet.rst`, lists every
-row, and `signoff/pending` lists every row that is still open with its reason.
+Every figure below comes from the schematic: no block is drawn and no model is built yet. The
+rows come from one whole `signoff run signoff/runt.toml` over tt, ss_cold and ff_hot, the
+`.ci/run` of a clean clone of the commit that closed this work (CI run). The datasheet,
+`doc/datasheet.rst`, lists every row, and `signoff/pending` lists every row that is still open
+with its reason.
 
-| Figure                                            | Limit          | Result                                            | Run, source          |
-|---------------------------------------------------|----------------|---------------------------------------------------|----------------------|
-| VOUT average, VIN 0.30 V, 1 uA, range H (function) | 1.75 to 1.85 V | 1.793 V tt, 1.788 V ss_cold, 1.776 V ff_hot: met  | reg, schematic       |
-| Start-up to 1.62 V, range H (startup_t90)         | 60 us          | 10.1 us tt, 32.2 us ss_cold, 6.6 us ff_hot: met   | startup, schematic   |
-| Open loop, 2 uA (open_loop_vout)                  | 1.85 V         | 2.337 V tt, 2.130 V ff_hot; ss_cold not settled   | openloop, schematic  |
-| Regulated maximum, range H (reg_h_max)            | 1.90 V         | 1.907 V at ff_hot 0.40 V, 1 uA (open)             | reg, schematic       |
-| Regulated minimum, range H (reg_h_min)            | 1.70 V         | 1.676 V at ff_hot 0.30 V, 2 uA (open)             | reg, schematic       |
-| EN low, VIN current (off_iin)                     | 50 nA          | 0.29 nA at ff_hot 0.40 V: met                     | off, schematic       |
-| EN low, current from a held VOUT (own row)        | 20 nA          | 2.6 nA at ff_hot: met                             | off, schematic       |
-| EN pin current in regulation (own row)            | 10 nA          | 1.0 nA at ff_hot: met                             | reg, schematic       |
-| Idle input power, every pin (idle_pin)            | 8 uW           | 2.30 uW range L, 1.58 uW range H: met             | reg, schematic       |
-| Comparator start-up, TAP forced (comp_startup)    | 1.50 V         | 1.353 V at ss_cold: met                           | compstart, schematic |
-| Re-enable with VOUT charged, highest (own row)    | 1.90 V         | 1.899 V at tt and ff_hot: met, 1 mV margin        | reenable, schematic  |
+| Figure                                             | Limit          | Result                                             | Run, source        |
+|----------------------------------------------------|----------------|----------------------------------------------------|--------------------|
+| VOUT average, VIN 0.30 V, 1 uA, range H (function) | 1.75 to 1.85 V | 1.791 V tt, 1.783 V ss_cold, 1.785 V ff_hot: met   | reg, schematic     |
+| Start-up to 1.62 V, range H (startup_t90)          | 60 us          | 11.5 us tt, 45.2 us ss_cold, 6.2 us ff_hot: met    | startup, schematic |
+| Open loop, 2 uA (open_loop_vout)                   | 1.85 V         | 2.272 V tt, 2.154 V ff_hot, 0.004 V ss_cold (open) | openloop, schematic |
+| Regulated maximum, range H (reg_h_max)             | 1.90 V         | 1.901 V at ff_hot 0.40 V, 2 uA (open)              | reg, schematic     |
+| Regulated minimum, range H (reg_h_min)             | 1.70 V         | 1.688 V at ff_hot 0.40 V, 2 uA (open)              | reg, schematic     |
+| Regulated, range L (reg_l_min, reg_l_max)          | 1.70 to 1.90 V | 1.720 to 1.863 V where it regulates; not at 0.25 V (open) | reg, schematic     |
+| Mismatch maximum, 10 samples (reg_mc_max)          | 1.90 V         | 1.888 to 1.918 V, three over (open)                | reg, schematic     |
+| PCE, range L, 0.5 uA (pce_range_l)                 | 15 %           | 16.6 % tt, 9.7 % ff_hot, none at ss_cold (open)    | reg, schematic     |
+| EN low, VIN current (off_iin)                      | 50 nA          | 0.29 nA at ff_hot 0.40 V: met                      | off, schematic     |
+| EN low, current from a held VOUT (own row)         | 20 nA          | 4.4 nA at ff_hot: met                              | off, schematic     |
+| EN pin current in regulation (own row)             | 10 nA          | 0.98 nA at ff_hot: met                             | reg, schematic     |
+| Idle input power, every pin (idle_pin)             | 8 uW           | 2.07 uW range L, 1.55 uW range H: met              | reg, schematic     |
+| Comparator start-up, TAP forced (comp_startup)     | 1.50 V         | 1.338 V at ss_cold: met                            | compstart, schematic |
+| First stop on a 1 V/us ramp (comp_startup_trip)    | 1.75 to 1.85 V | 1.810 V tt, 1.842 V ss_cold, 1.874 V ff_hot (open) | compstart, schematic |
+| Re-enable with VOUT charged, highest (own row)     | 1.90 V         | 1.876 V tt, 1.853 V ss_cold, 1.893 V ff_hot: met   | reenable, schematic |
+| Re-enable with VOUT charged, lowest (open list)    | 1.70 V         | 1.592 V tt, 1.632 V ss_cold, 1.550 V ff_hot (open) | reenable, schematic |
+| Divider tap error on a 150 mV step (own row)       | 5 mV           | 3.34 mV at ss_cold: met                            | divstep, schematic |
 
-The ring, with the pump running open loop at 1 uA and VIN 0.30 V (ring bench, schematic), is
+The ring, with the pump running open loop at 1 uA and VIN 0.30 V (ring bench of the CI run), is
 given below. swing_vin is half the peak-to-peak of P3+ - P3- over VIN_A, which is 3 for an ideal
 tripler, and the plan's budget is 2.4.
 
 | Corner  | fosc_mhz | swing_vin | residue_mv | packet_mv | qrev_fc |
 |---------|----------|-----------|------------|-----------|---------|
-| tt      | 2.56     | 2.77      | 11.1       | 9.7       | 3259    |
-| ss_cold | 0.84     | 2.72      | 11.6       | 18.9      | 2773    |
-| ff_hot  | 4.63     | 2.63      | 11.8       | 6.9       | 7562    |
+| tt      | stopped (1) |           |            |           |         |
+| ss_cold | 0.74     | 2.68      | 15.3       | 19.4      | 2416    |
+| ff_hot  | 4.53     | 2.67      | 10.8       | 5.8       | 4715    |
 
-Charge flows back from VOUT through the held pump at about 1.1 uA at ff_hot, VIN 0.40 V (ring
-harness with VOUT held at 1.80 V, run while designing), against a budget of 100 nA; this is on
-the open list. Every pin that delivers power counts in pin_uw and pce_pct (VIN, EN, RANGE and
-VREF). The ring does not regulate at VIN 0.25 V with a load, and at ff_hot, VIN 0.25 V it
-collapses to about 1.5 VIN after start; the comparator's latency and lower trip at ff_hot leave
-the regulation extremes open. Both belong to the next piece of work.
+(1) The tt ring run stopped with timestep too small at 23 us, so it printed no figure.
+
+Charge flows back from VOUT_P through the held pump at 68 nA in range H and 61 nA in range L at
+ff_hot, VIN 0.40 V (`make oneoff-backflow`), against a budget of 100 nA. Every pin that
+delivers power counts in pin_uw and pce_pct (VIN, EN, RANGE and VREF). The comparator's stop
+path of about 105 ns and its restart of 600 to 660 ns set the regulation extremes at ff_hot,
+VIN 0.40 V. At ss_cold the pump does not carry 2 uA plus the comparator and divider, and VIN
+0.25 V does not regulate with a load. Below about 1 V of VOUT
+the VOUT-powered control does not recover at ss_cold (a re-enable from 0.8 V with 1 uA).
 
 ## 4. Running it
 
