@@ -23,7 +23,7 @@ Every figure here comes from transistor-level simulation of the schematics,
 with junction areas, MIM bottom plates and wire loads estimated (except on
 the ring rails, section 9). No block is drawn and no model is built, so no
 figure is extracted or from a model. The figures of sections 5 to 7 come
-from the `.ci/run` of a clean clone of the commit that closed this work
+from the `.ci/run` of a clean clone of commit fbf43e7
 (`signoff run signoff/runt.toml` over tt, ss_cold and ff_hot, the CI run),
 and the others from the one-off runs named beside them.
 
@@ -75,9 +75,10 @@ while EN is low and holds the ring after EN rises again, until the
 comparator's ready output shows that it is biased, so that a charged VOUT is
 never pumped blind. The output switch then closes only once a small
 detector finds VOUT_P at VOUT or above, so the pump's flying capacitors do
-not discharge VOUT. If VOUT has fallen below the comparator's valid level
-(1.13 to 1.19 V), ready is cleared and the circuit takes the cold-start
-path.
+not discharge VOUT. The end of the start one-shot also clears the latch,
+so a VOUT below the comparator's valid level (1.13 to 1.19 V), which never
+brings ready, takes the cold-start path. Below about 1 V at ss_cold with a
+load, that path does not yet recover (section 9).
 
 4. Blocks
 =========

@@ -17,8 +17,9 @@ Q1 to Q5, section 3). The tables give each case, its severity, the fix or
 the reason for none, the run or row that covers it, and the result so far.
 Every result is from the schematic (xschem leaves with estimated
 parasitics). The figures of section 3 come from the last whole `signoff run
-signoff/runt.toml` and from `make oneoff-r2`, `make oneoff-enpulse`, `make
-oneoff-dcstart` and `make oneoff-r3`. Section 2 keeps the first cut's
+signoff/runt.toml` (the `.ci/run` of a clean clone of commit fbf43e7) and
+from the one-off runs named in each row; section 4 gives the crossings, the
+pins' abuse and the device voltages. Section 2 keeps the first cut's
 results where the ring and control block of section 3 have not been judged
 against a case again.
 

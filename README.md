@@ -54,7 +54,7 @@ The pins of runt_top are listed below, all referred to GND, which is also the su
 
 Every figure below comes from the schematic: no block is drawn and no model is built yet. The
 rows come from one whole `signoff run signoff/runt.toml` over tt, ss_cold and ff_hot, the
-`.ci/run` of a clean clone of the commit that closed this work (CI run). The datasheet,
+`.ci/run` of a clean clone of commit fbf43e7, whose netlists are those of this release (CI run). The datasheet,
 `doc/datasheet.rst`, lists every row, and `signoff/pending` lists every row that is still open
 with its reason.
 
