@@ -37,8 +37,9 @@ Pin       Range                Function
 ========  ===================  ==============================================
 VIN       0.25 to 0.40 V       thermoelectric input
 VOUT      0 to 1.90 V          regulated output
-EN        0 or 1.62 to 1.98 V  high runs the pump, low opens S_A, S_B and the
-                               output switch
+EN        0 or 1.62 to 1.98 V  a rising edge after VIN has settled starts the
+                               pump and high keeps it running; low opens S_A,
+                               S_B and the output switch
 RANGE     0 or 1.62 to 1.98 V  high adds bank B (range H), low is range L
 VREF      0.60 V               reference; 1.0 V holds the comparator to run
 GND       0                    ground and substrate
@@ -46,7 +47,10 @@ GND       0                    ground and substrate
 
 EN and RANGE drive gates only. The start one-shot charges once from EN's
 rising edge, and everything that switches in regulation runs from VIN or
-VOUT.
+VOUT. EN must be driven by a logic output and must rise after VIN has
+settled. With EN already high when VIN appears, or raised slowly, the
+circuit does not start at ss_cold. The tested edge is 1 ns through 1 kohm,
+1 us after VIN has risen.
 
 3. Operation
 ============
@@ -112,7 +116,8 @@ function_tt         1.75 to 1.85 V       1.791 V                              me
 function            1.75 to 1.85 V       1.783 V (ss_cold)                    met
 open_loop_vout      >= 1.85 V            0.004 V ss_cold; 2.154 V ff_hot      open
 pce_range_l         >= 15 %              9.7 % ff_hot; none at ss_cold        open
-startup_t90         <= 60 us             45.2 us (ss_cold)                    met
+startup_t90         <= 60 us             45.2 us (ss_cold), start-up to       met
+                                         1.62 V from a discharged circuit
 reg_h_min           >= 1.70 V            1.688 V (ff_hot 0.40 V, 2 uA)        open
 reg_h_max           <= 1.90 V            1.901 V (ff_hot 0.40 V, 2 uA)        open
 reg_h25_min/max     1.70 to 1.90 V       regulates at tt, up to 0.5 uA, only  open
@@ -188,6 +193,8 @@ release), at all three corners.
 With EN low for 0.2, 2 or 20 us during start-up (`make oneoff-enpulse`),
 every rise asserts start again for 0.38 to 0.91 us and the ring is at full
 swing 0.04 to 0.07 us (tt) and 0.24 to 0.64 us (ss_cold) after it falls.
+After 20 us low, the climb from the second edge to 1.62 V misses the 60 us
+of startup_t90 at ss_cold.
 With EN tied high before VIN appears (`make oneoff-dcstart`), the ring
 reaches full swing 124 us after VIN has settled at tt and does not start
 within the run at ss_cold. At ff_hot and VIN 0.25 V the ring collapses to

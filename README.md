@@ -45,7 +45,7 @@ The pins of runt_top are listed below, all referred to GND, which is also the su
 |-------|-------------------|-------------------------------------------------------------------|
 | VIN   | 0.25 to 0.40 V    | thermoelectric input                                              |
 | VOUT  | 0 to 1.90 V       | regulated output, 20 pF on chip                                   |
-| EN    | 0 / 1.62 to 1.98 V| high runs the pump, low opens S_A, S_B and the output switch      |
+| EN    | 0 / 1.62 to 1.98 V| a rising edge after VIN has settled starts the pump and high keeps it running; low opens S_A, S_B and the output switch |
 | RANGE | 0 / 1.62 to 1.98 V| high selects range H (banks A and B), low range L (bank A)        |
 | VREF  | 0.60 V            | reference; 1.0 V holds the comparator to run (test condition)     |
 | GND   | 0                 | ground and substrate                                              |
@@ -61,7 +61,7 @@ with its reason.
 | Figure                                             | Limit          | Result                                             | Run, source        |
 |----------------------------------------------------|----------------|----------------------------------------------------|--------------------|
 | VOUT average, VIN 0.30 V, 1 uA, range H (function) | 1.75 to 1.85 V | 1.791 V tt, 1.783 V ss_cold, 1.785 V ff_hot: met   | reg, schematic     |
-| Start-up to 1.62 V, range H (startup_t90)          | 60 us          | 11.5 us tt, 45.2 us ss_cold, 6.2 us ff_hot: met    | startup, schematic |
+| Start-up to 1.62 V from a discharged circuit, range H (startup_t90) | 60 us          | 11.5 us tt, 45.2 us ss_cold, 6.2 us ff_hot: met    | startup, schematic |
 | Open loop, 2 uA (open_loop_vout)                   | 1.85 V         | 2.272 V tt, 2.154 V ff_hot, 0.004 V ss_cold (open) | openloop, schematic |
 | Regulated maximum, range H (reg_h_max)             | 1.90 V         | 1.901 V at ff_hot 0.40 V, 2 uA (open)              | reg, schematic     |
 | Regulated minimum, range H (reg_h_min)             | 1.70 V         | 1.688 V at ff_hot 0.40 V, 2 uA (open)              | reg, schematic     |
