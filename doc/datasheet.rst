@@ -49,8 +49,8 @@ EN and RANGE drive gates only. The start one-shot charges once from EN's
 rising edge, and everything that switches in regulation runs from VIN or
 VOUT. EN must be driven by a logic output and must rise after VIN has
 settled. With EN already high when VIN appears, or raised slowly, the
-circuit does not start at ss_cold. The tested edge is 1 ns through 1 kohm,
-1 us after VIN has risen.
+circuit does not start at ss_cold. The benches raise EN in 1 ns through
+1 kohm at 1 us, 0.9 us after VIN has reached its level.
 
 3. Operation
 ============
